@@ -1,0 +1,39 @@
+wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
+.include ../cells/wimn_rx.spice
+.include seq_cosim.spice
+.include receiver_setup.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param bw_mode=1
+.param duty=0.485
+.param prf_dbm=-40
+.param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
+
+* SEGMENTS
+* RF phase 0, 180, 90 and 270 degrees in the 1 MHz mode. The 250 kHz mode ends during the 90 degree segment.
+.param t1={bw_mode > 0.5 ? 1.5u : 2.0u}
+.param t2={bw_mode > 0.5 ? 2.2u : 3.5u}
+.param t3={bw_mode > 0.5 ? 2.85u : 6u}
+.param tstop={bw_mode > 0.5 ? 3.5u : 5u}
+
+* RF SOURCE
+* The tone is locked to clk_lo and steps its phase at each segment.
+vphase phase 0 pwl(0 0 {t1} 0 {t1+1n} {pi} {t2} {pi} {t2+1n} {pi/2} {t3} {pi/2} {t3+1n} {3*pi/2})
+vamp amp 0 {emf}
+brf rf_src 0 v=v(amp)*sin(2*pi*433e6*time + v(phase))
+
+.tran 100p {tstop} 0 100p
+
+.control
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel)
+run
+let iout = v(out_ip) - v(out_in)
+let qout = v(out_qp) - v(out_qn)
+let vport = v(rf_in)
+let iport = i(vrf)
+let ivdd = i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata rx_wave.txt iout qout vport iport v(phase) v(wake) v(amp) ivdd v(vdd) v(bw_sel)
+.endc
+.end

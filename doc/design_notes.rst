@@ -1,0 +1,49 @@
+Design notes
+============
+
+These notes keep each design failure met on the first cut, with its cause and fix, and the run time of
+the benches. Figures name the deck and corner that made them. Runs in a designer's scratch folder are
+named by their deck only and are not part of CI.
+
+LO divider and mixer core
+-------------------------
+
+- The first divider drew 264 uA. Cross-coupled keepers in a four-stage clock splitter and in the flip-flop
+  outputs fought at every edge (the flip-flop keepers alone cost about 66 uA). We removed every keeper and
+  cut the splitter to a NAND or a pass gate plus one inverter per leg, which gives 184 uA at tt.
+- The I-to-Q skew was -15 ps at tt, because the complement leg's pass gate at 1 um was faster than the
+  true leg's NAND. At 0.42 um it was +9 ps at ss_cold. At 0.5 um the divider's own skew is -1.6 ps (tt),
+  +1.5 ps (ss_cold), -4.7 ps (ss_hot) and -3.2 ps (ff_hot) with a 50 % clock.
+- ``ib`` fell 29 ps (tt) and 52 ps (ss_cold) after ``i`` rose. A minimum-size common inverter gave a slow
+  edge that the pass-gate leg made worse. A stronger common inverter and a retuned inverting leg bring
+  the pairs within 6.5 ps.
+- Adjacent switch gates overlapped by 16 to 64 ps and crossed at 1.1 to 1.5 V. Besides the ``ib``
+  error, the middle input of the AND3 stack was slower than its top input because the stack node has
+  to charge. The input that ends a pulse now sits on top and the one that starts it in the middle,
+  and a mild skew of the driver chain gives the gap. Adjacent gates now cross at 0.77 to 0.93 V, below
+  the switch threshold at every corner.
+- A strong driver skew gave gaps of 65 to 200 ps, because the gap is very sensitive to the stage ratios.
+  The cell keeps a mild skew.
+- Balancing the flip-flop's rise and fall in the common inverter broke the ``i``/``ib`` alignment at
+  ss_cold (26 ps). The balance was moved into the flip-flop's output stage instead.
+- The switch at 28 um gave 83 ohm at ss_hot with ``vcm`` at 0.5 V and 122 ohm at 0.6 V. It is now
+  30 um, 78 ohm at ss_hot and 0.5 V. Rsw rises steeply with ``vcm``, so the 85 ohm budget at ss_hot
+  holds only for ``vcm`` at or below 0.53 V, which ``wimn_bias`` keeps (0.3 vdd).
+- The gate rose slowly through the switch threshold at ss_cold (126 ps). The final p-device of the
+  driver went from 10 um to 12 um, and the rise is now 105 ps.
+- The MIM bottom-plate estimate of the DC block was first 10 % of its capacitance (6 pF on ``rf_in``),
+  which took S11 from -10.9 dB to -5.1 dB in a quick estimate with resistive baseband loads. The met3
+  plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
+  0.6 pF for 33 plates of 30 um, which is the estimate now in the cell.
+
+Sequencer
+---------
+
+- The first synthesis used a power-management cell (``lpflow_inputiso1p_1``) as an OR gate, since abc
+  may pick any cell of the Liberty. The script excludes the lpflow and probe cells.
+- A transient of the synthesised netlist stopped with "Timestep too small" at a ``clk_ref`` breakpoint,
+  at 27 C and 85 C alike, and Gear, a shunt and KLU did not help. A 50 ps maximum step cures it, so the
+  ``sleep`` bench uses one.
+- The first netlist converter dropped underscores, so a Yosys name such as ``_01_`` became ``01``, which
+  ngspice can take as ground. The converter now keeps the name, prefixes ``n`` where it does not begin
+  with a letter, and refuses names that would merge in ngspice, which ignores case.

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
+cases through the plan and reported only faults they could show. The table keeps each finding with its
+failing case, the fix that the plan took (or why none), and the test or run that covers it now. A second
+reading of the plan added R12 to R15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Asleep at tt, 1.98 V, 85 C with ``clk_ref`` running, eleven hd flip-flops clocked at 16 MHz draw
+       about 4.5 uA, and a d_cosim sequencer draws nothing, so the sleep row would pass falsely.
+     - ``clk_ref`` reaches the flip-flops through an hd clock gate. The ``sleep`` bench runs the
+       synthesised sequencer as kit cells at transistor level.
+     - ``sleep_current`` row (``sleep`` bench, synthesised netlist in the deck)
+   * - R2
+     - serious
+     - RC of the bandwidth spans about 0.72 (ss_cold) to 1.34 (ff_hot) of tt, which nearly fills the
+       +-30 % window, and the OTA's finite bandwidth lowers f3dB by a further 1 to 5 %.
+     - ``Rf`` at least 2 um wide, ``Cf`` in large MIM units, the -3 dB point of the transistors centred
+       at tt, OTA delay held under 2 % of RfCf.
+     - ``bandwidth_250k`` and ``bandwidth_1m`` at every corner (``rx`` bench)
+   * - R3
+     - serious
+     - A class-A output stage needs 0.8 to 1 mA per side for the second pole near 300 MHz that 55
+       degrees of margin requires, which costs 8.1 to 9.6 mW in all.
+     - Push-pull class-AB second stage, ``Cf`` bottom plates on the OTA input side, ``CL`` of 2 pF or
+       less, bottom-plate estimate in the TIA schematic.
+     - ``phase_margin_dm``, ``phase_margin_cm``, ``power``
+   * - R4
+     - serious
+     - A 13 us run in the 250 kHz mode costs 22 to 33 CPU-minutes, and the whole CI about 300.
+     - ``rx`` lasts 3.5 us (1 MHz mode) and 5 us (250 kHz mode), settling is fitted, image rejection
+       is taken in the 1 MHz mode only, and the fault aims at the AC ``stability`` bench.
+     - CI run time, recorded in the design notes
+   * - R5
+     - serious
+     - Without an input capacitor, Zbb at the LO harmonics is tens of ohms, so Zin moves to about
+       60 - j26 ohm and the gain falls about 1.4 dB below a model that uses Zbb at baseband only.
+     - The model must evaluate Zbb at every harmonic. Rsw budgeted at 85 ohm at ss_hot, switch sized on
+       the simulated S11.
+     - ``s11`` and ``conversion_gain`` at every corner; ``model_agreement`` is not built yet
+   * - R6
+     - moderate
+     - Chopped blocker current near 413, 453 and 886 MHz passes through ``Cf`` into the output node,
+       0.8 to 1 mA peak against a 0.6 mA class-A stage.
+     - The class-AB output stage of R3.
+     - ``blocker`` (tt), ``blocker_5dbm`` (stretch)
+   * - R7
+     - moderate
+     - An I-to-Q edge skew of d widens the I pulses and narrows the Q pulses by d. 30 dB of image
+       rejection allows about 23 ps in all.
+     - Two identical TSPC flip-flops on a matched true and complement pair of ``clk_lo``.
+     - ``function_typical``, ``function``, ``function_mismatch``; the ss_cold run with a 48/52 % clock
+       belongs to the crossed-corner runs, which are not built yet
+   * - R8
+     - moderate
+     - If power-down opened the ``iref`` diode, the host's current would charge the pin towards the
+       host's supply and dump that charge onto the mirrors at wake.
+     - The diode stays connected. Since R13, the host's source is off while ``wake`` is low.
+     - ``sleep_current``, ``wakeup``
+   * - R9
+     - moderate
+     - In the 250 kHz mode ``ready`` would rise while the gain is still 1.8 to 2.9 dB short.
+     - ``bw_sel`` goes to the sequencer, and ``ready`` waits 48 cycles in that mode.
+     - Sequencer testbench, not built yet (listed in ``signoff/pending``)
+   * - R10
+     - moderate
+     - The baseband common mode reaches the DC-block capacitor through the closed switches, which adds
+       12 to 15 pF of common-mode load and couples the I and Q loops.
+     - The common-mode probe closes all four switches with both TIAs live. The differential probe
+       keeps them open.
+     - ``phase_margin_cm``
+   * - R11
+     - moderate
+     - With the TIA biased and its outputs held low, the CMFB winds up. Above about 0.8 V at ss_cold
+       the input pair cuts off and ``Rf`` holds a stable wrong state.
+     - ``tia_en`` gates the bias and the output pull-downs together, and a clamp keeps the common mode
+       below the input pair's range.
+     - ``wakeup`` at every corner, and a start from the high state at ss_cold (result below)
+   * - R12
+     - serious
+     - The host stops ``clk_ref`` as ``wake`` falls. ``tia_en`` and ``bias_en`` wait for clock edges that
+       never come, and about 2.65 mA flows for the whole sleep period.
+     - The pin table requires a number of ``clk_ref`` cycles after ``wake`` falls. The ``sleep`` bench
+       enters sleep from reception, gives exactly that many cycles, then stops the clock.
+     - ``sleep_current``
+   * - R13
+     - serious
+     - The ``iref`` diode sinks the host's 10 uA in sleep, outside the current that the bench measured.
+     - The host switches ``iref`` off while ``wake`` is low. The benches start it with ``wake``, and
+       the sleep current adds the current into ``iref`` to that into ``vdd``.
+     - ``sleep_current``, ``wakeup``
+   * - R14
+     - serious
+     - A wake pulse shorter than the synchroniser closes the clock gate with a 1 left in a synchroniser
+       flip-flop, so ``bias_en`` stays high or the next wake starts from a stale state.
+     - Both synchroniser flip-flops are terms of the clock gate's enable.
+     - Sequencer testbench with wake pulses of one to three cycles, not built yet (listed in
+       ``signoff/pending``); the directed run below
+   * - R15
+     - moderate
+     - The I-to-Q delay equals the high time of ``clk_lo``, so a 45 % duty clock costs about 9 degrees
+       of quadrature and image rejection falls to about 22 dB.
+     - The pin table gives ``clk_lo`` a duty-cycle range. The ``rx`` bench drives ``clk_lo`` at the
+       worse end of that range.
+     - ``function_typical``, ``function``, ``function_mismatch``

@@ -1,0 +1,234 @@
+"""Figures of the receiver benches, from the waveforms that the decks write."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+
+class MeasureError(RuntimeError):
+    """A waveform that can't give the figure asked of it."""
+
+
+# WAVEFORM FILES
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    columns maps the names used here to the names in the file's first line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file; the simulation wrote nothing")
+    lines = path.read_text(errors="replace").split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    missing = [column for column in columns.values() if column.lower() not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (it has {', '.join(names)})")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows of {len(names)} numbers expected")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: the data holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise from row to row")
+    return {"time": data[:, 0]} | {name: data[:, names.index(column.lower())] for name, column in columns.items()}
+
+
+# SIGNAL BASICS
+
+def resample(time, values, start, stop, step):
+    """Values on a uniform grid from start to stop."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    count = int(round((stop - start) / step)) + 1
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, time, values)
+
+
+def moving_average(time, values, window, step):
+    """Box average over window seconds, which removes a tone whose period divides the window."""
+    grid, uniform = resample(time, values, time[0], time[-1], step)
+    width = max(1, int(round(window / step)))
+    if width >= len(uniform):
+        raise MeasureError("the averaging window is longer than the run")
+    sums = np.cumsum(np.concatenate([[0.0], uniform]))
+    averaged = (sums[width:] - sums[:-width]) / width
+    return grid[width - 1:], averaged
+
+
+def phasor(time, values, frequency, start, stop, points_per_period=64):
+    """Complex amplitude of the tone at frequency, over the whole periods that fit from start to stop."""
+    period = 1.0 / frequency
+    periods = math.floor((stop - start) / period + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds no whole period of {frequency:.4g} Hz")
+    count = periods * points_per_period
+    step = period / points_per_period
+    grid = start + step * np.arange(count)
+    if grid[-1] > time[-1] or start < time[0]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the run")
+    uniform = np.interp(grid, time, values)
+    return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * frequency * (grid - start))) * np.exp(-2j * math.pi * frequency * start)
+
+
+def window_mean(time, values, start, stop, step=1e-11):
+    _, uniform = resample(time, values, start, stop, step)
+    return float(np.mean(uniform))
+
+
+# SEGMENTS
+
+def segments(time, control, settle=2e-9):
+    """(start, stop, level) of each flat part of a stepped control signal, start at the end of its step."""
+    edges = np.flatnonzero(np.abs(np.diff(control)) > 1e-6)
+    found, begin = [], 0
+    for index in np.append(edges, len(control) - 1):
+        if index + 1 - begin > 1 or index == len(control) - 1:
+            level = control[begin]
+            if not found or abs(level - found[-1][2]) > 1e-6:
+                found.append([time[begin], time[index], float(level)])
+            else:
+                found[-1][1] = time[index]
+        begin = index + 1
+    parts = [(start + settle * (number > 0), stop, level) for number, (start, stop, level) in enumerate(found) if stop > start]
+    if len(parts) < 2:
+        raise MeasureError("the control signal has fewer than two steps")
+    return parts
+
+
+def _settling_residual(tau, pieces):
+    total = 0.0
+    for time, channels in pieces:
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - time[0]) / tau)])
+        for values in channels:
+            _, residual, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+            total += float(residual[0]) if len(residual) else 0.0
+    return total
+
+
+def fit_settling(pieces, tau_range):
+    """One time constant shared by every piece, and each channel's final value.
+
+    pieces is a list of (time, [values of each channel]) that each start at a step.
+    Returns tau and an array of final values [piece][channel].
+    """
+    low, high = tau_range
+    for time, channels in pieces:
+        if len(time) < 8 or any(len(values) != len(time) for values in channels):
+            raise MeasureError("a settling piece has too few points")
+    result = minimize_scalar(lambda log_tau: _settling_residual(math.exp(log_tau), pieces),
+                             bounds=(math.log(low), math.log(high)), method="bounded", options={"xatol": 1e-5})
+    tau = math.exp(result.x)
+    if min(tau / low, high / tau) < 1.02:
+        raise MeasureError(f"the settling time constant {tau:.4g} s sits at the edge of its search range {low:.3g} to {high:.3g} s")
+    return tau, final_values(pieces, tau)
+
+
+def final_values(pieces, tau):
+    finals = []
+    for time, channels in pieces:
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - time[0]) / tau)])
+        finals.append([float(np.linalg.lstsq(basis, values, rcond=None)[0][0]) for values in channels])
+    return np.array(finals)
+
+
+# RECEIVER FIGURES
+
+def quadrature_map(phases, finals):
+    """The 2 x 2 map from (cos, sin) of the RF phase to the (I, Q) outputs, and the offsets.
+
+    finals[k] is (I, Q) at RF phase phases[k] in radians. Three or more distinct phases are needed.
+    """
+    phases = np.asarray(phases, dtype=float)
+    finals = np.asarray(finals, dtype=float)
+    distinct = {round(math.remainder(phase, 2 * math.pi), 6) for phase in phases}
+    if len(distinct) < 3:
+        raise MeasureError("the quadrature map needs three or more distinct RF phases")
+    basis = np.column_stack([np.cos(phases), np.sin(phases), np.ones_like(phases)])
+    solution = np.linalg.lstsq(basis, finals, rcond=None)[0]
+    return solution[:2].T, solution[2]
+
+
+def sidebands(mapping):
+    """Amplitudes of the wanted and the image rotation of z = I + jQ.
+
+    The Q phase of the LO lags the I phase by a quarter period, so the wanted
+    signal turns z by minus the RF phase.
+    """
+    cos_column = mapping[0, 0] + 1j * mapping[1, 0]
+    sin_column = mapping[0, 1] + 1j * mapping[1, 1]
+    wanted = abs(cos_column + 1j * sin_column) / 2
+    image = abs(cos_column - 1j * sin_column) / 2
+    return wanted, image
+
+
+def image_rejection_db(mapping):
+    wanted, image = sidebands(mapping)
+    if wanted == 0:
+        raise MeasureError("the wanted sideband is zero")
+    if image == 0:
+        return math.inf
+    return 20 * math.log10(wanted / image)
+
+
+def channel_gain_db(mapping, emf):
+    """Gain of the weaker channel, from the available source voltage (half the EMF) to its differential output."""
+    amplitudes = np.hypot(mapping[:, 0], mapping[:, 1])
+    weaker = float(np.min(amplitudes))
+    if weaker <= 0 or emf <= 0:
+        raise MeasureError("a channel shows no response to the RF tone")
+    return 20 * math.log10(weaker / (emf / 2))
+
+
+def input_impedance(voltages, currents):
+    """Zin from the RF port's phasors in several segments; a common term (LO leakage) drops out."""
+    voltages = np.asarray(voltages, dtype=complex)
+    currents = np.asarray(currents, dtype=complex)
+    if len(voltages) < 2:
+        raise MeasureError("input impedance needs two or more segments")
+    basis = np.column_stack([currents, np.ones_like(currents)])
+    solution = np.linalg.lstsq(basis, voltages, rcond=None)[0]
+    return complex(solution[0])
+
+
+def s11_db(impedance, reference=50.0):
+    reflection = (impedance - reference) / (impedance + reference)
+    return 20 * math.log10(max(abs(reflection), 1e-12))
+
+
+def bandwidth_khz(tau):
+    return 1.0 / (2 * math.pi * tau) / 1e3
+
+
+def wakeup_time(time, magnitude, final, start, stop, tolerance_db=1.0):
+    """Time from start until the magnitude stays within tolerance_db of final, looking up to stop."""
+    if final <= 0:
+        raise MeasureError("the final output magnitude is not positive")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError("no samples between wake and the end of the first segment")
+    window_time, window_magnitude = time[inside], magnitude[inside]
+    ratio = window_magnitude / final
+    outside = (ratio < 10 ** (-tolerance_db / 20)) | (ratio > 10 ** (tolerance_db / 20))
+    if outside[-1]:
+        raise MeasureError("the output is not within the tolerance of its final value by the end of the first segment")
+    if not np.any(outside):
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    return float(window_time[last + 1] - start)
+
+
+def gain_drop_db(reference, loaded):
+    if reference <= 0 or loaded <= 0:
+        raise MeasureError("a gain to compare is not positive")
+    return 20 * math.log10(reference / loaded)

@@ -1,0 +1,102 @@
+"""Figures of the rx bench: gain, image rejection, S11, bandwidth, wake-up and power."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wimnpath import measure
+from wimnpath.measure import MeasureError
+
+F_RF = 433e6
+LO_PERIOD = 1 / F_RF
+COLUMNS = {"iout": "iout", "qout": "qout", "vrf": "vport", "irf": "iport", "phase": "v(phase)", "wake": "v(wake)",
+           "amp": "v(amp)", "ivdd": "ivdd", "vdd": "v(vdd)", "bw": "v(bw_sel)"}
+SKIP = 20e-9        # after a phase step, before the fit starts
+GRID = 2e-9         # baseband resampling step
+TAIL = 0.4          # share of the first segment fitted for its final value
+PHASOR_WINDOW = 40 * LO_PERIOD
+
+
+def baseband(data):
+    """Differential outputs averaged over four LO periods, which removes the LO ripple."""
+    window, step = 4 * LO_PERIOD, LO_PERIOD / 32
+    time, iout = measure.moving_average(data["time"], data["iout"], window, step)
+    _, qout = measure.moving_average(data["time"], data["qout"], window, step)
+    return time, iout, qout
+
+
+def piece(time, channels, start, stop):
+    grid, first = measure.resample(time, channels[0], start, stop, GRID)
+    return grid, [first] + [measure.resample(time, values, start, stop, GRID)[1] for values in channels[1:]]
+
+
+def analyse(data):
+    parts = measure.segments(data["time"], data["phase"])
+    if len(parts) < 3:
+        raise MeasureError(f"the rx bench needs three or more RF phase segments, and the run has {len(parts)}")
+    time, iout, qout = baseband(data)
+
+    # SETTLING FIT
+    later = [piece(time, [iout, qout], start + SKIP, stop) for start, stop, _ in parts[1:]]
+    tau, later_finals = measure.fit_settling(later, (5e-9, 20e-6))
+    first_start, first_stop, _ = parts[0]
+    tail = piece(time, [iout, qout], first_stop - TAIL * (first_stop - first_start), first_stop)
+    first_final = measure.final_values([tail], tau)[0]
+    finals = np.vstack([first_final, later_finals])
+    phases = [level for _, _, level in parts]
+
+    # QUADRATURE MAP
+    mapping, offsets = measure.quadrature_map(phases, finals)
+    emf = float(np.median(data["amp"]))
+    figures = {
+        "gain_db": measure.channel_gain_db(mapping, emf),
+        "image_rejection_db": measure.image_rejection_db(mapping),
+        "bandwidth_khz": measure.bandwidth_khz(tau),
+    }
+
+    # INPUT MATCH
+    voltages, currents = [], []
+    for start, stop, _ in parts:
+        window_start = max(start + SKIP, stop - PHASOR_WINDOW)
+        voltages.append(measure.phasor(data["time"], data["vrf"], F_RF, window_start, stop))
+        currents.append(measure.phasor(data["time"], data["irf"], F_RF, window_start, stop))
+    impedance = measure.input_impedance(voltages, currents)
+    figures |= {"s11_db": measure.s11_db(impedance), "zin_real_ohm": impedance.real, "zin_imag_ohm": impedance.imag}
+
+    # WAKE-UP, 1 MHz MODE
+    if np.median(data["bw"]) > np.median(data["vdd"]) / 2:
+        crossing = np.flatnonzero(data["wake"] > data["vdd"] / 2)
+        if len(crossing) == 0:
+            raise MeasureError("wake never rises")
+        woken = data["time"][crossing[0]]
+        magnitude = np.hypot(iout - offsets[0], qout - offsets[1])
+        final = float(np.hypot(*(first_final - offsets)))
+        figures["wakeup_us"] = measure.wakeup_time(time, magnitude, final, woken, first_stop) * 1e6
+
+    # POWER, LAST SEGMENT
+    last_start, last_stop, _ = parts[-1]
+    power = -data["ivdd"] * data["vdd"]
+    figures["power_mw"] = measure.window_mean(data["time"], power, last_stop - 200 * LO_PERIOD, last_stop) * 1e3
+    return figures
+
+
+def main(folder=None):
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = analyse(measure.read_table(folder / "rx_wave.txt", COLUMNS))
+    except MeasureError as error:
+        print(f"Error: rx post-processing: {error}")
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"Error: rx post-processing: {name} is not finite")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))
