@@ -30,7 +30,8 @@ rbw bw_src bw_sel 50
 * A limited sine with 60 ps edges (10 to 90 %) and the given duty cycle. A pulse
 * source puts a breakpoint at every edge, which doubled the run time.
 .param lo_slope={2.1972/(2*pi*866e6*60p)}
-blo lo_src 0 v={vdd/2}*(1 + tanh(lo_slope*(sin(2*pi*866e6*time) - sin(pi*(0.5 - duty)))))
+.param lo_offset={sin(pi*(0.5-duty))}
+blo lo_src 0 v={vdd/2}*(1 + tanh(lo_slope*(sin(2*pi*866e6*time) - lo_offset)))
 rlo lo_src clk_lo 50
 * clk_ref stops after the given number of cycles once wake has fallen
 vref ref_src 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n {floor((twake_fall - 10n)/62.5n) + 1 + cycles_after_wake})

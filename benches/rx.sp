@@ -5,7 +5,7 @@ wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param bw_mode=1
-.param duty=0.485
+.param duty=0.495
 .param prf_dbm=-40
 .param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 

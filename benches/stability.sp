@@ -21,10 +21,10 @@ xtia_i bb0 bb180 out_ip out_in vcm ibias_i vdd bw_sel vdd 0 wimn_tia
 xtia_q bb90 bb270 out_qp out_qn vcm ibias_q vdd bw_sel vdd 0 wimn_tia
 vbw bw_sel 0 {bw_mode*vdd}
 * same switches, DC block and wire estimates as in wimn_core
-xsw0 rf sw_gate bb0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-xsw90 rf sw_gate bb90 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-xsw180 rf sw_gate bb180 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-xsw270 rf sw_gate bb270 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xsw0 rf sw_gate bb0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
+xsw90 rf sw_gate bb90 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
+xsw180 rf sw_gate bb180 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
+xsw270 rf sw_gate bb270 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
 xdc_block rf ant sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33
 c_bottom_block ant 0 0.6p
 c_wire_rf rf 0 100f

@@ -9,10 +9,10 @@ Xslice180 q ib lo_en gate180 vdd vss wimn_core_slice
 Xslice270 ib qb lo_en gate270 vdd vss wimn_core_slice
 
 * SWITCHES
-XMSW0 rf gate0 bb0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 78 ohm at ss_hot with vcm at 0.5 V
-XMSW90 rf gate90 bb90 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ same as MSW0
-XMSW180 rf gate180 bb180 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ same as MSW0
-XMSW270 rf gate270 bb270 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ same as MSW0
+XMSW0 rf gate0 bb0 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32 $ wider than the 78 ohm Rsw budget needs, for S11 with the TIA at tt
+XMSW90 rf gate90 bb90 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32 $ same as MSW0
+XMSW180 rf gate180 bb180 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32 $ same as MSW0
+XMSW270 rf gate270 bb270 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32 $ same as MSW0
 
 * DC BLOCK
 * The met3 plate (c1) faces rf_in, so its parasitic loads the 50 ohm source
@@ -40,12 +40,12 @@ XMNB stack_top start stack_bottom vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 
 XMNE stack_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ static input at the bottom
 
 * DRIVER
-XMN1 drive1 and_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ taper about 3.5 up to the 75 fF gate line
-XMP1 drive1 and_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak p, delays the gate rise
-XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ weak n, delays the gate rise
-XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ adjacent gates cross near 0.8 V, below the switch threshold
-XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 50 ps fall at tt
-XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ rise speed sets the time above the switch threshold
+XMN1 drive1 and_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper about 3.5 up to the 100 fF gate line
+XMP1 drive1 and_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak p, delays the gate rise
+XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak n, delays the gate rise
+XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ adjacent gates cross near 0.8 V, below the switch threshold
+XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 50 ps fall at tt
+XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ rise speed sets the time above the switch threshold
 
 c_wire_gate gate vss 30f $ AND3 to switch gate route
 .ends wimn_core_slice

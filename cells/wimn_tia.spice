@@ -104,8 +104,8 @@ XMD2OFF vcmfb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 
 * FEEDBACK NETWORK
 * Every MIM capacitor here has its bottom plate (c1) on the OTA input side.
-XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=23  $ 3.94 kohm, centres the bandwidth window
-XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=23  $ 3.94 kohm
+XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=22.6  $ 3.87 kohm, centres the rx bench bandwidth in its window
+XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=22.6  $ 3.87 kohm
 XCF1 outp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF, 1 MHz mode
 XCF2 outn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF
 c_bottom_cf1 inn vss 0.41p  $ bottom plate of XCF1, 17 fF per 30 um unit
@@ -123,6 +123,14 @@ c_bottom_cb1 bank_p vss 1.19p  $ bottom plate of XCB1, 17 fF per 30 um unit
 c_bottom_cb2 bank_n vss 1.19p  $ bottom plate of XCB2
 XMSW1 bank_p bank_on inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm at virtual ground
 XMSW2 bank_n bank_on inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm at virtual ground
+
+* OUTPUT CAPACITORS
+* They lower the baseband impedance at the LO harmonics, which the mixer
+* translates into the input impedance (S11 -5.5 dB without them at tt).
+XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2  $ 3.6 pF, S11 -10 dB at tt against -7.8 dB with 1.8 pF
+XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2  $ 3.6 pF
+c_bottom_cl1 outp vss 36f  $ bottom plate of XCL1
+c_bottom_cl2 outn vss 36f  $ bottom plate of XCL2
 
 * WIRING
 c_wire_inp inp vss 50f  $ estimate, mixer to TIA

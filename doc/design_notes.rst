@@ -47,3 +47,43 @@ Sequencer
 - The first netlist converter dropped underscores, so a Yosys name such as ``_01_`` became ``01``, which
   ngspice can take as ground. The converter now keeps the name, prefixes ``n`` where it does not begin
   with a letter, and refuses names that would merge in ngspice, which ignores case.
+
+Receiver
+--------
+
+- The first ``rx`` run at tt gave 24.3 dB of gain, S11 of -5.6 dB (Zin 101 - j71 ohm) and 23.7 dB of
+  image rejection (``rx`` bench, 1 MHz mode, tt). The TIA had no output capacitor, and an AC run of
+  the TIA alone gave a differential input impedance of 98 ohm at 433 MHz, almost all of it resistive.
+  The mixer translates the baseband impedance at the LO harmonics into the input impedance, so the
+  input looked like about 100 ohm in series with a capacitor. Short transient runs of the core, both
+  TIAs and the bias block, started with the RF node at ``vcm``, gave these input impedances at tt:
+
+  ========================================  ==================  =========
+  Change                                    Zin (ohm)           S11 (dB)
+  ========================================  ==================  =========
+  first cut                                 106.9 - j71.1       -5.5
+  switches 60 um                            88.4 - j63.2        -6.3
+  ``CL`` 1.8 pF                             76.1 - j48.7        -7.8
+  ``CL`` 1.8 pF, switches 45 um             63.5 - j45.2        -8.3
+  ``CL`` 3.6 pF, switches 45 um             52.5 - j33.7        -10.1
+  ========================================  ==================  =========
+
+  We took ``CL`` of 3.6 pF and 45 um switches, with the last two driver stages scaled by 1.5. This
+  goes past the plan's ``CL`` of 2 pF or less, which was set for phase margin. The ``stability``
+  bench still gives at least 72 degrees (differential) and 63 degrees (common mode) at tt, ss_cold
+  and ff_hot in both modes at -40 C and 85 C.
+- The bench's first LO clock ran at a quarter of 866 MHz, because its period was written as 2/433 MHz.
+  The divider then ran at 108 MHz and the outputs showed no signal. The period is now 1/866 MHz, and
+  the bench clock is a limited sine (see run time below).
+- The output common mode takes about 0.45 us after ``lo_en`` to settle, because the TIAs charge the
+  60 pF DC block through the switches once the LO starts. Wake-up still meets the limit (1.29 us at
+  tt in the first run), and the ``rx`` bench's first segment lasts 1.5 us so that it ends settled.
+- Image rejection is set by the I/Q pulse widths more than by their timing. With ``clk_lo`` at
+  48.5 % duty, the I pulses conduct about 10 % less than the Q pulses, because the switch conducts
+  only while its gate is about 0.8 V above the baseband node, so the 17 ps change of the 50 % width is
+  a larger share of the conducting time. The fitted I/Q map of the first run had I and Q amplitudes of
+  52.7 mV and 58.5 mV and 90.7 degrees between them, which gives 25.5 dB.
+- The first ``blocker`` measurement gave a gain rise of 2.1 dB under the -10 dBm blocker. The blocker
+  moves the output offset by about 25 mV, which settles more slowly than the wanted signal, and the
+  fit took that drift for signal. Each blocker step now comes with a segment that the measurement
+  leaves out.

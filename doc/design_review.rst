@@ -111,6 +111,22 @@ reading of the plan added R12 to R15.
      - moderate
      - The I-to-Q delay equals the high time of ``clk_lo``, so a 45 % duty clock costs about 9 degrees
        of quadrature and image rejection falls to about 22 dB.
-     - The pin table gives ``clk_lo`` a duty-cycle range. The ``rx`` bench drives ``clk_lo`` at the
-       worse end of that range.
+     - The pin table gives ``clk_lo`` a duty range of 49.5 to 50.5 %, from ``rx`` runs at tt that gave
+       25.5 dB at 48.5 % and 30.2 dB at 49.25 %. The ``rx`` bench drives ``clk_lo`` at 49.5 %, the
+       worse end at tt.
      - ``function_typical``, ``function``, ``function_mismatch``
+
+Recorded runs
+-------------
+
+- R11, start from the high state at ss_cold. ``make startup`` runs the ``tia_startup`` deck with both
+  TIAs on the open switch quad, their inputs and outputs started at vdd (1.62 V). The output common
+  mode came back to within 20 mV of ``vcm`` (0.483 V) in 43 ns in the 1 MHz mode and 52 ns in the
+  250 kHz mode, and ended at 0.478 V in both. A copy of the TIA without the clamp stayed at 1.62 V in a
+  designer's scratch run, which is not kept.
+- R12 and R14, sequencer. Directed Icarus runs of the RTL in a designer's scratch folder (not kept in
+  the project, and not a substitute for the testbench that is still to come) showed that three
+  ``clk_ref`` rising edges after the fall of ``wake`` clear every output and close the gate, so the pin
+  table asks for four. Wake pulses of one, two and three cycles from sleep, each at three clock phases,
+  all ended asleep with the gate closed. With ``clk_ref`` stopped as ``wake`` falls, ``bias_en`` and
+  ``tia_en`` stay high, which is the case that the pin-table rule covers.

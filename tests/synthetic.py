@@ -54,14 +54,18 @@ def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_m
     return columns
 
 
-def blocker_waves(gain=30.0, drops=(0.0, 0.4, 1.6), tau=160e-9, emf=2e-3, blocker_ripple=0.3, vdd=1.8,
-                  schedule=((0.0, 0.0, 0), (1.3e-6, math.pi, 0), (2.0e-6, 0.0, 1), (2.7e-6, math.pi, 1),
-                            (3.4e-6, 0.0, 2), (4.1e-6, math.pi, 2)), stop=4.8e-6, t_lo=0.5e-6):
-    """The columns of blocker_wave.txt: the wanted gain falls by drops[level] at each blocker level."""
+def blocker_waves(gain=30.0, drops=(0.0, 0.4, 1.6), tau=160e-9, emf=2e-3, blocker_ripple=0.3, offset_step=0.03,
+                  offset_tau=250e-9, schedule=((0.0, 0.0, 0), (1.3e-6, math.pi, 0), (1.9e-6, math.pi, 1), (2.5e-6, 0.0, 1),
+                                               (3.1e-6, math.pi, 1), (3.7e-6, math.pi, 2), (4.3e-6, 0.0, 2),
+                                               (4.9e-6, math.pi, 2)), stop=5.5e-6, t_lo=0.5e-6, vdd=1.8):
+    """The columns of blocker_wave.txt: the wanted gain falls by drops[level] at each blocker level.
+
+    Each blocker step also moves the output offset by offset_step, which settles with offset_tau.
+    """
     time = np.arange(0, stop + STEP / 2, STEP)
     levels = [0.0, 0.2, 0.3557]
     amplitude = emf / 2 * 10 ** (gain / 20)
-    iout, qout, phase, blocker = (np.zeros_like(time) for _ in range(4))
+    iout, qout, phase, blocker, offset = (np.zeros_like(time) for _ in range(5))
     previous = np.zeros(2)
     for number, (start, level, step) in enumerate(schedule):
         stop_here = schedule[number + 1][0] if number + 1 < len(schedule) else stop + STEP
@@ -74,8 +78,10 @@ def blocker_waves(gain=30.0, drops=(0.0, 0.4, 1.6), tau=160e-9, emf=2e-3, blocke
         iout[running] = first_order(time[running], begin, previous[0], target[0], tau)
         qout[running] = first_order(time[running], begin, previous[1], target[1], tau)
         previous = np.array([iout[inside][-1], qout[inside][-1]])
+        if number and step != schedule[number - 1][2]:
+            offset += np.where(time >= start, offset_step * (1 - np.exp(-np.clip(time - start, 0, None) / offset_tau)), 0.0)
     ripple = blocker_ripple * (blocker / levels[2]) * np.sin(2 * math.pi * 20e6 * time)
-    return {"time": time, "iout": iout + ripple, "qout": qout - ripple, "phase": phase, "blocker": blocker,
+    return {"time": time, "iout": iout + ripple + offset, "qout": qout - ripple + offset, "phase": phase, "blocker": blocker,
             "amp": np.full_like(time, emf), "vdd": np.full_like(time, vdd)}
 
 

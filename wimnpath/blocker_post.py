@@ -26,27 +26,30 @@ def baseband(data):
 def analyse(data):
     key = data["phase"] + 100 * data["blocker"]
     parts = measure.segments(data["time"], key)
+    levels = [round(float(data["blocker"][np.searchsorted(data["time"], (start + stop) / 2)]), 4) for start, stop, _ in parts]
+    phases = [float(data["phase"][np.searchsorted(data["time"], (start + stop) / 2)]) for start, stop, _ in parts]
     time, iout, qout = baseband(data)
 
     # SETTLING FIT
-    later = [piece(time, [iout, qout], start + SKIP + BEAT, stop) for start, stop, _ in parts[1:]]
-    tau, later_finals = measure.fit_settling(later, (5e-9, 20e-6))
+    # A segment that starts with a blocker step is left out: the offset that the blocker brings settles more slowly.
+    kept = [number for number in range(1, len(parts)) if levels[number] == levels[number - 1]]
+    if not kept:
+        raise MeasureError("no segment follows another at the same blocker level")
+    pieces = [piece(time, [iout, qout], parts[number][0] + SKIP + BEAT, parts[number][1]) for number in kept]
+    tau, later_finals = measure.fit_settling(pieces, (5e-9, 20e-6))
     first_start, first_stop, _ = parts[0]
     tail = piece(time, [iout, qout], first_stop - TAIL * (first_stop - first_start), first_stop)
-    finals = np.vstack([measure.final_values([tail], tau)[0], later_finals])
+    finals = {0: measure.final_values([tail], tau)[0]} | dict(zip(kept, later_finals))
 
     # PAIRS OF OPPOSITE PHASES AT EACH BLOCKER LEVEL
-    amplitudes = {}
-    for number, (start, stop, _) in enumerate(parts):
-        middle = np.searchsorted(data["time"], (start + stop) / 2)
-        level = round(float(data["blocker"][middle]), 4)
-        phase = float(data["phase"][middle])
-        amplitudes.setdefault(level, []).append((phase, finals[number]))
+    found = {}
+    for number, final in finals.items():
+        found.setdefault(levels[number], []).append((phases[number], final))
     swings = {}
-    for level, found in amplitudes.items():
-        if len(found) != 2 or abs(abs(found[0][0] - found[1][0]) - math.pi) > 1e-3:
-            raise MeasureError(f"blocker level {level} V needs exactly two segments half a turn apart")
-        swings[level] = float(np.linalg.norm(found[0][1] - found[1][1])) / 2
+    for level, pair in found.items():
+        if len(pair) != 2 or abs(abs(pair[0][0] - pair[1][0]) - math.pi) > 1e-3:
+            raise MeasureError(f"blocker level {level} V needs exactly two measured segments half a turn apart")
+        swings[level] = float(np.linalg.norm(pair[0][1] - pair[1][1])) / 2
     if 0.0 not in swings:
         raise MeasureError("no segment without the blocker")
     figures = {"gain_db": 20 * math.log10(swings[0.0] / (float(np.median(data["amp"])) / 2))}

@@ -49,7 +49,12 @@ def analyse(data):
     phases = [level for _, _, level in parts]
 
     # QUADRATURE MAP
-    mapping, offsets = measure.quadrature_map(phases, finals)
+    # The first segment also holds the wake-up and the settling of the DC block, so the map leaves it out
+    # wherever the later segments hold three phases.
+    if len({round(phase, 6) for phase in phases[1:]}) >= 3:
+        mapping, offsets = measure.quadrature_map(phases[1:], finals[1:])
+    else:
+        mapping, offsets = measure.quadrature_map(phases, finals)
     emf = float(np.median(data["amp"]))
     figures = {
         "gain_db": measure.channel_gain_db(mapping, emf),

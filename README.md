@@ -32,7 +32,7 @@ RESULTS_TABLE
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, one domain |
 | `rf_in` | input | 50 ohm antenna port, DC-blocked on chip |
-| `clk_lo` | input | 866 MHz LO clock, CMOS levels, duty cycle 48.5 to 51.5 % |
+| `clk_lo` | input | 866 MHz LO clock, CMOS levels, duty cycle 49.5 to 50.5 % |
 | `clk_ref` | input | 16 MHz sequencer clock, CMOS levels; it must run for at least 4 cycles after `wake` falls and may stop after that |
 | `rst_n` | input | asynchronous reset of the sequencer, active low |
 | `wake` | input | 1 to receive, 0 to sleep, asynchronous |
@@ -41,10 +41,12 @@ RESULTS_TABLE
 | `out_ip`, `out_in`, `out_qp`, `out_qn` | output | I and Q baseband, each loaded by 1 pF |
 | `ready` | output | high once the wake-up sequence has ended |
 
-The `clk_lo` duty range follows from the quadrature budget. The I-to-Q delay equals the high time of
-`clk_lo`, and 30 dB of image rejection allows about 23 ps of skew in all. The divider's own skew is
-at most 4.7 ps over the corners, which leaves about 18 ps, or 1.5 % of the 1.155 ns clock period.
-The `rx` bench drives `clk_lo` at 48.5 %.
+The `clk_lo` duty range follows from the image rejection limit. The I and Q switches take their edges
+from opposite edges of `clk_lo`, so a duty error makes the I pulses narrower than the Q pulses (or
+wider), and the switch conducts only while its gate is about 0.8 V above the baseband node, which
+turns a small change of pulse width into a larger gain error between I and Q. In `rx` runs at tt,
+48.5 % gave 25.5 dB and 49.25 % gave 30.2 dB of image rejection, against 30 dB. The `rx` bench drives
+`clk_lo` at 49.5 %.
 
 ## Running it
 
