@@ -11,21 +11,23 @@ wimnpath blocker: wanted gain at -50 dBm with no blocker, then -10 dBm and -5 dB
 .param emf_5dbm={sqrt(8*50*1e-3*pow(10, -5/10))}
 
 * SEGMENTS
-* Phase 0 and 180 degrees with no blocker, then at -10 dBm and at -5 dBm. Each
-* blocker step comes with a segment of its own that the measurement skips,
-* because the blocker moves the output offset, which settles more slowly.
-.param t1=1.3u
-.param t2=1.9u
-.param t3=2.5u
-.param t4=3.1u
-.param t5=3.7u
-.param t6=4.3u
-.param t7=4.9u
-.param tstop=5.5u
+* Phase 180 and 0 degrees with no blocker, then at -10 dBm and at -5 dBm. The
+* first segment holds the wake-up, and each blocker step comes with a segment
+* of its own, because the blocker moves the output offset, which settles more
+* slowly. The measurement leaves those segments out.
+.param t1=2.0u
+.param t2=2.6u
+.param t3=3.2u
+.param t4=3.8u
+.param t5=4.4u
+.param t6=5.0u
+.param t7=5.6u
+.param t8=6.2u
+.param tstop=6.8u
 
 * RF SOURCE
-vphase phase 0 pwl(0 0 {t1} 0 {t1+1n} {pi} {t3} {pi} {t3+1n} 0 {t4} 0 {t4+1n} {pi} {t6} {pi} {t6+1n} 0 {t7} 0 {t7+1n} {pi})
-vblocker blocker 0 pwl(0 0 {t2} 0 {t2+1n} {emf_10dbm} {t5} {emf_10dbm} {t5+1n} {emf_5dbm})
+vphase phase 0 pwl(0 0 {t1} 0 {t1+1n} {pi} {t2} {pi} {t2+1n} 0 {t4} 0 {t4+1n} {pi} {t5} {pi} {t5+1n} 0 {t7} 0 {t7+1n} {pi} {t8} {pi} {t8+1n} 0)
+vblocker blocker 0 pwl(0 0 {t3} 0 {t3+1n} {emf_10dbm} {t6} {emf_10dbm} {t6+1n} {emf_5dbm})
 vamp amp 0 {emf}
 brf rf_src 0 v=v(amp)*sin(2*pi*433e6*time + v(phase)) + v(blocker)*sin(2*pi*453e6*time)
 

@@ -10,11 +10,11 @@ wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
 .param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 
 * SEGMENTS
-* RF phase 0, 180, 90 and 270 degrees in the 1 MHz mode. The 250 kHz mode ends during the 90 degree segment.
-.param t1={bw_mode > 0.5 ? 1.5u : 2.0u}
-.param t2={bw_mode > 0.5 ? 2.2u : 3.5u}
-.param t3={bw_mode > 0.5 ? 2.85u : 6u}
-.param tstop={bw_mode > 0.5 ? 3.5u : 5u}
+* RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up and is not fitted.
+.param t1=2.0u
+.param t2={bw_mode > 0.5 ? 2.65u : 3.0u}
+.param t3={bw_mode > 0.5 ? 3.3u : 4.0u}
+.param tstop={bw_mode > 0.5 ? 3.95u : 5u}
 
 * RF SOURCE
 * The tone is locked to clk_lo and steps its phase at each segment.

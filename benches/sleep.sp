@@ -6,25 +6,29 @@ wimnpath sleep: reception, fall of wake, the required clk_ref cycles, then sleep
 
 .param bw_mode=1
 .param duty=0.5
-.param twake_fall=1.75u
+* wake falls 0.2 us after lo_en, with every enable high and the LO running.
+* Falling after ready instead would add 1.1 us of LO activity to a deck that
+* also simulates the sequencer as kit cells.
+.param twake_fall=0.75u
 .param cycles_after_wake=4
-.param tstop=3.2u
+.param tstop=2u
 
 * RF SOURCE
 * The antenna stays connected with no signal.
 vrfsource rf_src 0 0
 
 .tran 50p {tstop} 0 50p
-.meas tran vdd_current avg i(vdd) from=2.7u to={tstop}
-.meas tran iref_current avg i(viref) from=2.7u to={tstop}
+.meas tran vdd_current avg i(vdd) from=1.5u to={tstop}
+.meas tran iref_current avg i(viref) from=1.5u to={tstop}
 .meas tran current_ua param='(iref_current - vdd_current)*1e6'
 .meas tran vdd_current_ua param='-vdd_current*1e6'
 .meas tran iref_current_ua param='iref_current*1e6'
-.meas tran ready_high when v(ready)={vdd/2} rise=1
+.meas tran lo_en_high when v(xdut.lo_en)={vdd/2} rise=1
 .meas tran lo_en_low when v(xdut.lo_en)={vdd/2} fall=1
+.meas tran bias_en_low when v(xdut.bias_en)={vdd/2} fall=1
 
 .control
-save i(vdd) i(viref) v(ready) v(xdut.lo_en) v(xdut.tia_en) v(xdut.bias_en)
+save i(vdd) i(viref) v(xdut.lo_en) v(xdut.tia_en) v(xdut.bias_en)
 run
 .endc
 .end

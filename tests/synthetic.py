@@ -13,7 +13,7 @@ def first_order(time, start, begin_value, final_value, tau):
 
 
 def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_mw=6.0, t_lo=0.5e-6,
-             schedule=((0.0, 0.0), (1.3e-6, math.pi), (2.0e-6, math.pi / 2), (2.75e-6, 3 * math.pi / 2)), stop=3.5e-6,
+             schedule=((0.0, 0.0), (2.0e-6, math.pi), (2.65e-6, math.pi / 2), (3.3e-6, 3 * math.pi / 2)), stop=3.95e-6,
              emf=6.3246e-3, vdd=1.8, wake_at=3.5e-9, one_mhz=True, swap_q=False, offsets=(0.004, -0.003)):
     """The columns of rx_wave.txt for a receiver with the given figures.
 
@@ -55,9 +55,9 @@ def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_m
 
 
 def blocker_waves(gain=30.0, drops=(0.0, 0.4, 1.6), tau=160e-9, emf=2e-3, blocker_ripple=0.3, offset_step=0.03,
-                  offset_tau=250e-9, schedule=((0.0, 0.0, 0), (1.3e-6, math.pi, 0), (1.9e-6, math.pi, 1), (2.5e-6, 0.0, 1),
-                                               (3.1e-6, math.pi, 1), (3.7e-6, math.pi, 2), (4.3e-6, 0.0, 2),
-                                               (4.9e-6, math.pi, 2)), stop=5.5e-6, t_lo=0.5e-6, vdd=1.8):
+                  offset_tau=250e-9, schedule=((0.0, 0.0, 0), (2.0e-6, math.pi, 0), (2.6e-6, 0.0, 0), (3.2e-6, 0.0, 1),
+                                               (3.8e-6, math.pi, 1), (4.4e-6, 0.0, 1), (5.0e-6, 0.0, 2),
+                                               (5.6e-6, math.pi, 2), (6.2e-6, 0.0, 2)), stop=6.8e-6, t_lo=0.5e-6, vdd=1.8):
     """The columns of blocker_wave.txt: the wanted gain falls by drops[level] at each blocker level.
 
     Each blocker step also moves the output offset by offset_step, which settles with offset_tau.

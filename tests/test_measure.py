@@ -64,7 +64,7 @@ def test_inverted_q_channel_gives_negative_image_rejection(tmp_path):
 
 def test_250k_mode_has_no_wakeup_figure(tmp_path):
     waves = synthetic.rx_waves(tau=670e-9, one_mhz=False, stop=5e-6,
-                               schedule=((0.0, 0.0), (1.9e-6, math.pi), (3.45e-6, math.pi / 2)))
+                               schedule=((0.0, 0.0), (2.0e-6, math.pi), (3.0e-6, math.pi / 2), (4.0e-6, 3 * math.pi / 2)))
     synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
     figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
     assert "wakeup_us" not in figures
@@ -143,3 +143,11 @@ def test_truncated_run_fails(tmp_path):
     synthetic.write(tmp_path / "rx_wave.txt", {name: values[keep] for name, values in waves.items()}, rx_post.COLUMNS)
     with pytest.raises(MeasureError):
         rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
+
+
+def test_unsettled_wakeup_gives_no_figure(tmp_path, capsys):
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_lo=1.9e-6), rx_post.COLUMNS)
+    figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
+    assert "wakeup_us" not in figures
+    assert "no wake-up figure" in capsys.readouterr().out
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)

@@ -9,7 +9,7 @@ import numpy as np
 
 from wimnpath import measure
 from wimnpath.measure import MeasureError
-from wimnpath.rx_post import GRID, LO_PERIOD, SKIP, TAIL, piece
+from wimnpath.rx_post import SKIP, piece
 
 COLUMNS = {"iout": "iout", "qout": "qout", "phase": "v(phase)", "blocker": "v(blocker)", "amp": "v(amp)", "vdd": "v(vdd)"}
 BEAT = 50e-9        # one period of the 20 MHz beat between blocker and LO
@@ -31,15 +31,14 @@ def analyse(data):
     time, iout, qout = baseband(data)
 
     # SETTLING FIT
-    # A segment that starts with a blocker step is left out: the offset that the blocker brings settles more slowly.
+    # The first segment holds the wake-up, and a segment that starts with a blocker step holds the offset
+    # that the blocker brings, which settles more slowly. Neither is measured.
     kept = [number for number in range(1, len(parts)) if levels[number] == levels[number - 1]]
     if not kept:
         raise MeasureError("no segment follows another at the same blocker level")
     pieces = [piece(time, [iout, qout], parts[number][0] + SKIP + BEAT, parts[number][1]) for number in kept]
-    tau, later_finals = measure.fit_settling(pieces, (5e-9, 20e-6))
-    first_start, first_stop, _ = parts[0]
-    tail = piece(time, [iout, qout], first_stop - TAIL * (first_stop - first_start), first_stop)
-    finals = {0: measure.final_values([tail], tau)[0]} | dict(zip(kept, later_finals))
+    tau, kept_finals = measure.fit_settling(pieces, (5e-9, 20e-6))
+    finals = dict(zip(kept, kept_finals))
 
     # PAIRS OF OPPOSITE PHASES AT EACH BLOCKER LEVEL
     found = {}

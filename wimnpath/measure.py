@@ -47,8 +47,10 @@ def read_table(path, columns):
 # SIGNAL BASICS
 
 def resample(time, values, start, stop, step):
-    """Values on a uniform grid from start to stop."""
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+    """Values on a uniform grid from start to stop. A window end within one step of the run's end is pulled in."""
+    start = time[0] if time[0] - step <= start < time[0] else start
+    stop = time[-1] if time[-1] < stop <= time[-1] + step else stop
+    if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     count = int(round((stop - start) / step)) + 1
     grid = start + step * np.arange(count)

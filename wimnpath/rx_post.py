@@ -16,7 +16,6 @@ COLUMNS = {"iout": "iout", "qout": "qout", "vrf": "vport", "irf": "iport", "phas
            "amp": "v(amp)", "ivdd": "ivdd", "vdd": "v(vdd)", "bw": "v(bw_sel)"}
 SKIP = 20e-9        # after a phase step, before the fit starts
 GRID = 2e-9         # baseband resampling step
-TAIL = 0.4          # share of the first segment fitted for its final value
 PHASOR_WINDOW = 40 * LO_PERIOD
 
 
@@ -35,26 +34,17 @@ def piece(time, channels, start, stop):
 
 def analyse(data):
     parts = measure.segments(data["time"], data["phase"])
-    if len(parts) < 3:
-        raise MeasureError(f"the rx bench needs three or more RF phase segments, and the run has {len(parts)}")
+    if len({round(level, 6) for _, _, level in parts[1:]}) < 3:
+        raise MeasureError("the rx bench needs three RF phases after the first segment")
     time, iout, qout = baseband(data)
 
     # SETTLING FIT
+    # The first segment holds the wake-up and the charging of the DC block, so only the later ones are fitted.
     later = [piece(time, [iout, qout], start + SKIP, stop) for start, stop, _ in parts[1:]]
-    tau, later_finals = measure.fit_settling(later, (5e-9, 20e-6))
-    first_start, first_stop, _ = parts[0]
-    tail = piece(time, [iout, qout], first_stop - TAIL * (first_stop - first_start), first_stop)
-    first_final = measure.final_values([tail], tau)[0]
-    finals = np.vstack([first_final, later_finals])
-    phases = [level for _, _, level in parts]
+    tau, finals = measure.fit_settling(later, (5e-9, 20e-6))
 
     # QUADRATURE MAP
-    # The first segment also holds the wake-up and the settling of the DC block, so the map leaves it out
-    # wherever the later segments hold three phases.
-    if len({round(phase, 6) for phase in phases[1:]}) >= 3:
-        mapping, offsets = measure.quadrature_map(phases[1:], finals[1:])
-    else:
-        mapping, offsets = measure.quadrature_map(phases, finals)
+    mapping, offsets = measure.quadrature_map([level for _, _, level in parts[1:]], finals)
     emf = float(np.median(data["amp"]))
     figures = {
         "gain_db": measure.channel_gain_db(mapping, emf),
@@ -71,15 +61,19 @@ def analyse(data):
     impedance = measure.input_impedance(voltages, currents)
     figures |= {"s11_db": measure.s11_db(impedance), "zin_real_ohm": impedance.real, "zin_imag_ohm": impedance.imag}
 
-    # WAKE-UP, 1 MHz MODE
+    # WAKE-UP, 1 MHZ MODE
+    # The final output of the first segment is the map's answer to its RF phase.
     if np.median(data["bw"]) > np.median(data["vdd"]) / 2:
         crossing = np.flatnonzero(data["wake"] > data["vdd"] / 2)
         if len(crossing) == 0:
             raise MeasureError("wake never rises")
-        woken = data["time"][crossing[0]]
+        first_start, first_stop, first_phase = parts[0]
         magnitude = np.hypot(iout - offsets[0], qout - offsets[1])
-        final = float(np.hypot(*(first_final - offsets)))
-        figures["wakeup_us"] = measure.wakeup_time(time, magnitude, final, woken, first_stop) * 1e6
+        final = float(np.hypot(*(mapping @ [math.cos(first_phase), math.sin(first_phase)])))
+        try:
+            figures["wakeup_us"] = measure.wakeup_time(time, magnitude, final, data["time"][crossing[0]], first_stop) * 1e6
+        except MeasureError as error:
+            print(f"note: no wake-up figure, since {error}")
 
     # POWER, LAST SEGMENT
     last_start, last_stop, _ = parts[-1]
