@@ -87,3 +87,31 @@ Receiver
   moves the output offset by about 25 mV, which settles more slowly than the wanted signal, and the
   fit took that drift for signal. Each blocker step now comes with a segment that the measurement
   leaves out.
+- After the output capacitors and wider switches, the ``rx`` bench with ``Rf`` of 3.87 kohm gave
+  1296 kHz at ss_cold and 724 kHz at ff_hot in the 1 MHz mode (``rx``, 1 MHz mode, each corner). The
+  window's edges are 1300 and 700 kHz, so ``Rf`` went back up to 3.93 kohm, which centres the ratio
+  of the two corners in the window. An AC run of the TIA alone gives 1240 and 733 kHz at those
+  corners, so the TIA-only bandwidth is not a safe guide to the receiver's.
+- The wake-up segment of the ``rx`` bench lasted 1.5 us at first, and the output at tt was still
+  1.5 dB short of its final value at its end, because the LO starts 0.51 us after ``wake`` and the DC
+  block then takes about 0.45 us to charge. The first segment now lasts 2.0 us, which the limit of
+  2 us needs anyway, and its final value is taken from the I/Q map of the later segments rather than
+  from a fit of its own tail, which the charging of the DC block had distorted.
+
+Simulation and run time
+-----------------------
+
+- ngspice cuts ``trtol`` from 7 to 1 as soon as XSPICE devices are present (the d_cosim sequencer and
+  its bridges). The benches set ``xtrtol=7``, which restores the default.
+- A pulse source for ``clk_lo`` puts breakpoints at every edge, and each breakpoint restarts the time
+  step small. A limited sine with the same 60 ps edges and duty cycle took 12,518 time points against
+  20,967 for the pulse source over the same 0.7 us (tt, maximum step 100 ps), and KLU saved a further
+  17 %. With the pulse source and a 40 ps maximum step the LO cost about 5 CPU-minutes per simulated
+  microsecond.
+- With a maximum step of 10 ps or 20 ps, the ``rx`` deck stopped with "Timestep too small" at an edge
+  of ``bias_en`` or of ``lo_en``. At 100 ps every run has finished, so the benches use 100 ps.
+- The ``sleep`` bench simulates about 700 more transistors in the synthesised sequencer. With a
+  50 ps maximum step over 3.2 us it did not finish within 20 minutes, and over 2.0 us it took about
+  30 minutes on a loaded machine. Entering sleep 0.2 us after ``lo_en`` instead of after ``ready``
+  and a 200 ps maximum step bring it to about 8 minutes on the same loaded machine, with the same
+  sleep current (0.835 uA against 0.834 uA at 50 ps).
