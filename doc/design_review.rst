@@ -112,8 +112,8 @@ reading of the plan added R12 to R15.
      - The I-to-Q delay equals the high time of ``clk_lo``, so a 45 % duty clock costs about 9 degrees
        of quadrature and image rejection falls to about 22 dB.
      - The pin table gives ``clk_lo`` a duty range of 49.5 to 50.5 %, from ``rx`` runs at tt that gave
-       25.5 dB at 48.5 % and 30.2 dB at 49.25 %. The ``rx`` bench drives ``clk_lo`` at 49.5 %, the
-       worse end at tt.
+       25.5 dB at 48.5 % (first cut), and 30.2 dB at 49.25 % and 34.7 dB at 50.75 % (1.8 pF output
+       capacitors). The ``rx`` bench drives ``clk_lo`` at 49.5 %, the worse end at tt.
      - ``function_typical``, ``function``, ``function_mismatch``
 
 Recorded runs

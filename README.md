@@ -11,7 +11,7 @@ a 16 MHz reference clock.
 ```
             +-------------- wimn_core ---------------+
  rf_in --||-+--[sw 0]---- bb0   --+                 |   +-- wimn_tia (I) --+
-        Cdc |  [sw 90]--- bb90  --|-----------------+---| Rf||Cf           |-- out_ip/out_in
+        Cdc |  [sw 90]--- bb90  --|-----------------+---| Rf||Cf, CL       |-- out_ip/out_in
             |  [sw 180]-- bb180 --+                 |   +------------------+
             |  [sw 270]-- bb270 ---------------------+---+ wimn_tia (Q) +---- out_qp/out_qn
             |  AND3 + taper x4 <--- i, q, lo_en     |
@@ -43,10 +43,11 @@ RESULTS_TABLE
 
 The `clk_lo` duty range follows from the image rejection limit. The I and Q switches take their edges
 from opposite edges of `clk_lo`, so a duty error makes the I pulses narrower than the Q pulses (or
-wider), and the switch conducts only while its gate is about 0.8 V above the baseband node, which
-turns a small change of pulse width into a larger gain error between I and Q. In `rx` runs at tt,
-48.5 % gave 25.5 dB and 49.25 % gave 30.2 dB of image rejection, against 30 dB. The `rx` bench drives
-`clk_lo` at 49.5 %.
+wider). The switch conducts only while its gate is about 0.8 V above the baseband node, which turns a
+small change of pulse width into a larger gain error between I and Q. In `rx` runs at tt, 48.5 % gave
+25.5 dB (first cut), and 49.25 % and 50.75 % gave 30.2 dB and 34.7 dB (with 1.8 pF output capacitors),
+against 30 dB. The range is therefore 49.5 to 50.5 %, and the `rx` bench drives `clk_lo` at 49.5 %,
+the worse end.
 
 ## Running it
 
