@@ -1,9 +1,7 @@
 """Figures of the blocker bench: the wanted gain's drop under a blocker 20 MHz away."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -61,15 +59,7 @@ def analyse(data):
 
 
 def main(folder=None):
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(measure.read_table(folder / "blocker_wave.txt", COLUMNS))
-    except MeasureError as error:
-        print(f"Error: blocker post-processing: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("blocker", "blocker_wave.txt", COLUMNS, analyse, folder)
 
 
 if __name__ == "__main__":

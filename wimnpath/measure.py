@@ -1,6 +1,7 @@
 """Figures of the receiver benches, from the waveforms that the decks write."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -234,3 +235,24 @@ def gain_drop_db(reference, loaded):
     if reference <= 0 or loaded <= 0:
         raise MeasureError("a gain to compare is not positive")
     return 20 * math.log10(reference / loaded)
+
+
+# POST-SCRIPT ENTRY
+
+def print_figures(bench, file_name, columns, analyse, folder=None):
+    """Read a bench's waveform file from its run folder, and print each figure as 'name = value'.
+
+    A figure that can't be measured prints an Error line, which the sign-off tool takes as a failed run.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = analyse(read_table(folder / file_name, columns))
+        wrong = [name for name, value in figures.items() if not math.isfinite(value)]
+        if wrong:
+            raise MeasureError(f"{', '.join(wrong)} is not finite")
+    except MeasureError as error:
+        print(f"Error: {bench} post-processing: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

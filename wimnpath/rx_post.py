@@ -1,9 +1,7 @@
 """Figures of the rx bench: gain, image rejection, S11, bandwidth, wake-up and power."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -83,18 +81,7 @@ def analyse(data):
 
 
 def main(folder=None):
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(measure.read_table(folder / "rx_wave.txt", COLUMNS))
-    except MeasureError as error:
-        print(f"Error: rx post-processing: {error}")
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"Error: rx post-processing: {name} is not finite")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("rx", "rx_wave.txt", COLUMNS, analyse, folder)
 
 
 if __name__ == "__main__":
