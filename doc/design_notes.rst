@@ -36,6 +36,33 @@ LO divider and mixer core
   plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
   0.6 pF for 33 plates of 30 um, which is the estimate now in the cell.
 
+TIA and bias
+------------
+
+- The first operating point found the latched high state, with both outputs at 1.75 V. Fixed
+  first-stage loads sank as much current as the clamp could push through a starved tail. The whole
+  load current is now steered by the common-mode feedback, with no fixed part.
+- The output common mode sat 56 mV off ``vcm``, because devices drawn with ``nf`` do not scale with the
+  finger count in these models (w=24 nf=12 gave 14 times the unit, not 12). Unit devices with ``m``
+  replaced them. A remaining -30 to -45 mV offset put ss_hot at 0.447 V, and 46 tail units instead of
+  48 bring the offset under 10 mV at every corner.
+- The loop gain at DC was only 32 dB, with the input pair near triode and the output devices at
+  0.15 um. The pair is now 200/0.5 and the output devices 0.25 um long.
+- The differential phase margin was 40 degrees in the 1 MHz mode, because the open ``Cf`` bank still
+  hung 11.6 pF on each output through its bottom plate. A second bank switch on the output side and a
+  nulling resistor raised from 0.28 to 0.69 kohm fixed it. In the 250 kHz mode the bank's load gave
+  42 degrees, and a 3.6 pF Miller capacitor switched in by ``bw_sel`` fixed that.
+- The common-mode phase margin was 33 to 40 degrees, from the mixer's common-mode load through ``Cf``
+  and the mirror pole at ``vcmfb``. 10 kohm of degeneration in the error pair (crossover from 28 to
+  17 MHz) and loads at 0.5 um fixed it.
+- A weak error pair (1/2) left its tail in triode, and the outputs settled at 0.07 V. The pair went back
+  to 4/0.35 with degeneration, and the ``stability`` bench now prints no figure when an output common
+  mode is more than 0.1 V from ``vcm``.
+- The MIM bottom-plate estimates were first 10 % of each capacitance, which put 4.4 pF (1 MHz mode)
+  and 12.7 pF more (250 kHz mode) on each OTA input. The kit's extraction rules give about 17 fF for a
+  30 um unit (met3 to substrate), about 1 % of its 1.8 pF, so every estimate is now 1 %. Phase margin
+  rose, since less capacitance sits at the virtual ground.
+
 Sequencer
 ---------
 
@@ -76,8 +103,8 @@ Receiver
   The divider then ran at 108 MHz and the outputs showed no signal. The period is now 1/866 MHz, and
   the bench clock is a limited sine (see run time below).
 - The output common mode takes about 0.45 us after ``lo_en`` to settle, because the TIAs charge the
-  60 pF DC block through the switches once the LO starts. Wake-up still meets the limit (1.29 us at
-  tt in the first run), and the ``rx`` bench's first segment lasts 1.5 us so that it ends settled.
+  60 pF DC block through the switches once the LO starts. Wake-up still meets the limit (1.58 us at
+  tt and 1.85 us at ff_hot in the CI run below).
 - Image rejection is set by the I/Q pulse widths more than by their timing. With ``clk_lo`` at
   48.5 % duty, the I pulses conduct about 10 % less than the Q pulses, because the switch conducts
   only while its gate is about 0.8 V above the baseband node, so the 17 ps change of the 50 % width is
@@ -115,3 +142,36 @@ Simulation and run time
   30 minutes on a loaded machine. Entering sleep 0.2 us after ``lo_en`` instead of after ``ready``
   and a 200 ps maximum step bring it to about 8 minutes on the same loaded machine, with the same
   sleep current (0.835 uA against 0.834 uA at 50 ps).
+
+Run time of the benches in CI (``.ci/run`` on a clean clone of commit a6a34f9, eight cores, each
+ngspice run on one thread while eight ran at once, so wall time per run is about its CPU time):
+
+=================================  ===============  ==========  ===================================
+Run                                Simulated time   Time        CPU-minutes per simulated us
+=================================  ===============  ==========  ===================================
+``rx`` 1 MHz mode, tt              3.95 us          1080 s      4.6
+``rx`` 1 MHz mode, other corners   3.95 us          903-1037 s  3.8 to 4.4
+``rx`` 250 kHz mode, tt            5.0 us           1366 s      4.6
+``rx`` 250 kHz mode, other corners 5.0 us           1132-1340 s 3.8 to 4.5
+``sleep``, tt, 1.98 V, 85 C        2.0 us           487 s       4.1
+``stability``, one mode and temp   AC               8 s
+``blocker``, tt                    6.8 us           1718 s      4.2
+=================================  ===============  ==========  ===================================
+
+The budget was 3.5 us for the 1 MHz mode, 5 us for the 250 kHz mode and 200 CPU-minutes for the whole
+of CI. The 1 MHz run lasts 3.95 us, 0.45 us over, because the DC block takes about 0.45 us to charge
+after ``lo_en`` and the wake-up segment must end settled. The whole CI took 45 minutes of wall time
+and 281 CPU-minutes, 41 % over the budget. It misses the budget because the receiver costs about 4.5 CPU-minutes per simulated microsecond rather than the 1.7
+of the plan's calibration deck: it holds about 120 analog MOSFETs and four kit buffers, its LO edges
+force steps of about 25 ps on average while the LO runs, and the mismatch row adds five runs of the
+1 MHz mode.
+
+Bandwidth window
+----------------
+
+- Attempt 1 (the CI run above): with ``Rf`` at 3.93 kohm the 1 MHz mode gave 1258 kHz at ss_cold and
+  698.6 kHz at ff_hot, 0.2 % under the window. The 250 kHz mode gave 320.0 kHz at ss_cold and 183.1 kHz
+  at ff_hot. The 1 MHz mode wants ``Rf`` 1.7 % lower, which would take the 250 kHz mode to about
+  325 kHz at ss_cold, the edge of its window. The next attempt lowers ``Rf`` by 1.7 % and widens the
+  ``Cf`` bank by 3 % (70 to 73 units), which by scaling gives about 1279 and 711 kHz in the 1 MHz mode
+  and 316 and 181 kHz in the 250 kHz mode. It has not been run.

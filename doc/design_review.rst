@@ -91,8 +91,9 @@ reading of the plan added R12 to R15.
      - serious
      - The host stops ``clk_ref`` as ``wake`` falls. ``tia_en`` and ``bias_en`` wait for clock edges that
        never come, and about 2.65 mA flows for the whole sleep period.
-     - The pin table requires a number of ``clk_ref`` cycles after ``wake`` falls. The ``sleep`` bench
-       enters sleep from reception, gives exactly that many cycles, then stops the clock.
+     - The pin table requires 4 ``clk_ref`` cycles after ``wake`` falls. The ``sleep`` bench lets
+       ``wake`` fall with every enable high and the LO running (0.2 us after ``lo_en``, before
+       ``ready``, to keep the run short), gives exactly 4 cycles, then stops the clock.
      - ``sleep_current``
    * - R13
      - serious

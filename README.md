@@ -24,7 +24,41 @@ a 16 MHz reference clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level schematics (no layout is extracted yet), made by the
+`signoff run signoff/wimnpath.toml` that `.ci/run` ran on a clean clone of commit a6a34f9. Corners are
+tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot
+(1.98 V, 85 C, high R and C). Rows not met are listed in `signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Conversion gain, weaker of I and Q | at least 24 dB | 29.7 dB (1 MHz), 30.1 dB (250 kHz) | 26.6 dB, ss_hot, 1 MHz | met |
+| S11 at 433 MHz | at most -8 dB | -10.1 dB (1 MHz), -11.0 dB (250 kHz) | -8.7 dB, ss_hot, 1 MHz | met |
+| Bandwidth, 1 MHz mode | 700 to 1300 kHz | 918 kHz | 698.6 kHz, ff_hot (1258 kHz at ss_cold) | missed by 0.2 % |
+| Bandwidth, 250 kHz mode | 175 to 325 kHz | 234.9 kHz | 183.1 kHz, ff_hot, and 320.0 kHz, ss_cold | met |
+| Wake-up to within 1 dB, 1 MHz mode | at most 2 us | 1.58 us | 1.85 us, ff_hot | met |
+| Phase margin, differential | at least 55 deg | 80.7 deg | 72.3 deg, ss, 1 MHz, 85 C | met |
+| Phase margin, common mode | at least 55 deg | 65.7 deg | 61.2 deg, ss, 1 MHz, -40 C | met |
+| Power while receiving | at most 8 mW | 5.14 mW (both modes) | tt only | met |
+| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.835 uA (vdd 0.835, iref 0.000) | tt only | met |
+| Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 36.1 dB | 36.1 dB, tt | met |
+| Image rejection under mismatch, 5 samples | at least 25 dB | 37.3 dB (worst sample; 37.3 to 38.3 dB) | tt only | met |
+| Gain drop, -10 dBm blocker 20 MHz away | at most 1 dB | 0.25 dB (wanted tone at -50 dBm) | tt only | met |
+| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | 1.61 dB | tt only | stretch, missed |
+| Model agreement, noise figure (stretch) | within 1 dB, at most 7 dB | not built | | pending |
+| Sequencer testbench, reset, routing, slack | 0 | not built | | pending |
+
+The 1 MHz mode's worst corners are 1258 kHz (ss_cold) and 698.6 kHz (ff_hot), a ratio of 1.80 against
+the 1.857 that the window allows, so the window can hold both. The 250 kHz mode sits at 320.0 kHz of
+325 at ss_cold, which rules out raising both modes together through `Rf`.
+
+The planted fault (`tests/faults/miller_cap_unit.patch`, Miller capacitors drawn with the wrong unit)
+was caught by the differential phase-margin row in the same run. That run ended SIGNOFF FAIL, because
+the 1 MHz bandwidth row was not yet on the pending list. With it listed, the same figures give
+SIGNOFF OPEN.
+
+![rx bench outputs at tt, 1 MHz mode](doc/rx_tt_bw_mode_1.png)
+
+![bandwidth at each corner against its window](doc/bandwidth_corners.png)
 
 ## Pins
 
