@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure met on the first cut, with its cause and fix, and the run time of
-the benches. Figures name the deck and corner that made them. Runs in a designer's scratch folder are
-named by their deck only and are not part of CI.
+the benches. Figures name the deck and corner that made them. Runs in a scratch folder outside the
+project are named by their deck only and are not part of CI.
 
 LO divider and mixer core
 -------------------------

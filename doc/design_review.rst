@@ -122,11 +122,11 @@ Recorded runs
 
 - R11, start from the high state at ss_cold. ``make startup`` runs the ``tia_startup`` deck with both
   TIAs on the open switch quad, their inputs and outputs started at vdd (1.62 V). The output common
-  mode came back to within 20 mV of ``vcm`` (0.483 V) in 43 ns in the 1 MHz mode and 52 ns in the
-  250 kHz mode, and ended at 0.478 V in both. A copy of the TIA without the clamp stayed at 1.62 V in a
-  designer's scratch run, which is not kept.
-- R12 and R14, sequencer. Directed Icarus runs of the RTL in a designer's scratch folder (not kept in
-  the project, and not a substitute for the testbench that is still to come) showed that three
+  mode came back to within 20 mV of ``vcm`` (0.483 V) in 44 ns in the 1 MHz mode and 51 ns in the
+  250 kHz mode, and ended at 0.478 V in both. A copy of the TIA without the clamp stayed at 1.62 V in
+  a scratch run outside the project, which is not kept.
+- R12 and R14, sequencer. Directed Icarus runs of the RTL in a scratch folder outside the project (not
+  kept, and not a substitute for the testbench that is still to come) showed that three
   ``clk_ref`` rising edges after the fall of ``wake`` clear every output and close the gate, so the pin
   table asks for four. Wake pulses of one, two and three cycles from sleep, each at three clock phases,
   all ended asleep with the gate closed. With ``clk_ref`` stopped as ``wake`` falls, ``bias_en`` and
