@@ -25,15 +25,16 @@ brf rf_src 0 v=v(amp)*sin(2*pi*433e6*time + v(phase))
 .tran 100p {tstop} 0 100p
 
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel) v(xdut.lo_en)
 run
 let iout = v(out_ip) - v(out_in)
 let qout = v(out_qp) - v(out_qn)
 let vport = v(rf_in)
 let iport = i(vrf)
 let ivdd = i(vdd)
+let lo_en = v(xdut.lo_en)
 set wr_singlescale
 set wr_vecnames
-wrdata rx_wave.txt iout qout vport iport v(phase) v(wake) v(amp) ivdd v(vdd) v(bw_sel)
+wrdata rx_wave.txt iout qout vport iport v(phase) v(wake) v(amp) ivdd v(vdd) v(bw_sel) lo_en
 .endc
 .end

@@ -104,8 +104,8 @@ XMD2OFF vcmfb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 
 * FEEDBACK NETWORK
 * Every MIM capacitor here has its bottom plate (c1) on the OTA input side.
-XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=22.95  $ 3.93 kohm, centres the rx bench bandwidth in its window
-XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=22.95  $ 3.93 kohm
+XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=22.55  $ 3.86 kohm, centres both modes in their windows with the bank
+XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=22.55  $ 3.86 kohm
 XCF1 outp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF, 1 MHz mode
 XCF2 outn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF
 c_bottom_cf1 inn vss 0.41p  $ bottom plate of XCF1, 17 fF per 30 um unit
@@ -117,10 +117,10 @@ c_bottom_cf2 inp vss 0.41p  $ bottom plate of XCF2
 * 1 MHz mode.
 XMSWO1 outp bank_on bank_top_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm, under 1% of Rf
 XMSWO2 outn bank_on bank_top_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm
-XCB1 bank_top_p bank_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=70 m=70  $ 127 pF, 250 kHz mode
-XCB2 bank_top_n bank_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=70 m=70  $ 127 pF
-c_bottom_cb1 bank_p vss 1.19p  $ bottom plate of XCB1, 17 fF per 30 um unit
-c_bottom_cb2 bank_n vss 1.19p  $ bottom plate of XCB2
+XCB1 bank_top_p bank_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=73 m=73  $ 132 pF, 250 kHz mode
+XCB2 bank_top_n bank_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=73 m=73  $ 132 pF
+c_bottom_cb1 bank_p vss 1.24p  $ bottom plate of XCB1, 17 fF per 30 um unit
+c_bottom_cb2 bank_n vss 1.24p  $ bottom plate of XCB2
 XMSW1 bank_p bank_on inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm at virtual ground
 XMSW2 bank_n bank_on inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 34 ohm at virtual ground
 
