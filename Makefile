@@ -3,11 +3,12 @@ BENCH ?= rx
 CORNER ?= tt
 AT ?=
 
-.PHONY: all setup seq sim rx test signoff ci plots startup clean
+.PHONY: all setup seq sim rx test signoff ci plots startup crossed clean
 
 all: seq
 
 include syn/Makefile.seq
+include layout/Makefile.layout
 
 # one bench at one corner, for example: make sim BENCH=stability CORNER=ss_cold AT=bw_mode=0
 sim: setup seq
@@ -37,3 +38,23 @@ clean:
 # start of both TIAs from the high state at ss_cold, a run outside CI
 startup: setup
 	for mode in 0 1; do signoff sim $(CONFIG) tia_startup --corner ss_cold --at bw_mode=$$mode --out build/signoff/startup; done
+
+# CROSSED CORNERS
+# Crossings of process, supply, temperature and passives that the operating
+# range allows beyond the locked corners, run once outside CI. Every run goes
+# on after a failure, and the target fails at the end if any run did.
+CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_hrc,ss_hot_hrc,ff_cold_lrc,ff_hot_lrc
+JOBS ?= $(shell nproc)
+LO_EDGE_MAX ?= 340p
+
+crossed: setup seq
+	mkdir -p build/crossed
+	status=0; \
+	signoff sim benches/crossed.toml stability tia_startup --corner $(CROSSED) --samples 0 -j $(JOBS) \
+		--out build/crossed/blocks > build/crossed/blocks.log 2>&1 || status=1; \
+	signoff sim benches/crossed.toml rx --corner $(CROSSED) --samples 0 -j $(JOBS) \
+		--out build/crossed/rx > build/crossed/rx.log 2>&1 || status=1; \
+	signoff sim benches/crossed.toml rx --corner ss_cold --samples 0 --at bw_mode=1 --at duty=0.495,0.505 \
+		--at lo_edge=$(LO_EDGE_MAX) -j $(JOBS) --out build/crossed/rx_duty > build/crossed/rx_duty.log 2>&1 || status=1; \
+	grep -h "^row \|Error\|error" build/crossed/*.log; \
+	exit $$status

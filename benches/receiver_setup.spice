@@ -27,9 +27,12 @@ vbw bw_src 0 {bw_mode*vdd}
 rbw bw_src bw_sel 50
 
 * CLOCKS
-* A limited sine with 60 ps edges (10 to 90 %) and the given duty cycle. A pulse
-* source puts a breakpoint at every edge, which doubled the run time.
-.param lo_slope={2.1972/(2*pi*866e6*60p)}
+* clk_lo is a limited sine with the given edge time (10 to 90 %) and duty
+* cycle. The default of 340 ps is the slowest edge that the pin accepts, that
+* of a plain sine at 866 MHz. A pulse source puts a breakpoint at every edge,
+* which doubled the run time.
+.param lo_edge=340p
+.param lo_slope={2.1972/(2*pi*866e6*lo_edge)}
 .param lo_offset={sin(pi*(0.5-duty))}
 blo lo_src 0 v={vdd/2}*(1 + tanh(lo_slope*(sin(2*pi*866e6*time) - lo_offset)))
 rlo lo_src clk_lo 50

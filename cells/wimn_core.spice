@@ -18,14 +18,6 @@ XMSW270 rf gate270 bb270 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 a
 * The met3 plate (c1) faces rf_in, so its parasitic loads the 50 ohm source
 * rather than the switch node.
 XCBLOCK rf rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33 $ 60 pF, 6 ohm at 433 MHz
-c_bottom_block rf_in vss 0.6p $ met3 plate to substrate, 12.4 aF/um2 and 41 aF/um over 33 plates
-
-* WIRE ESTIMATE
-c_wire_rf rf vss 100f $ common RF node
-c_wire_bb0 bb0 vss 50f $ switch to TIA input
-c_wire_bb90 bb90 vss 50f $ switch to TIA input
-c_wire_bb180 bb180 vss 50f $ switch to TIA input
-c_wire_bb270 bb270 vss 50f $ switch to TIA input
 .ends wimn_core
 
 * LO SLICE
@@ -46,6 +38,4 @@ XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as
 XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ adjacent gates cross near 0.8 V, below the switch threshold
 XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 50 ps fall at tt
 XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ rise speed sets the time above the switch threshold
-
-c_wire_gate gate vss 30f $ AND3 to switch gate route
 .ends wimn_core_slice

@@ -1,4 +1,4 @@
-.subckt wimn_lodiv clk_lo lo_en i ib q qb vdd vss
+.subckt wimn_lodiv clk_lo lo_en clk_en i ib q qb vdd vss
 
 * ENABLE BUFFER
 XMNEB en_b lo_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load on the lo_en pin
@@ -6,17 +6,49 @@ XMPEB en_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 XMNE en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 4 um of gates on en
 XMPE en en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the n side
 
+* INPUT STAGE
+* Both legs of the splitter take their edges from these two stages, so the I
+* and Q flops switch on one on-chip edge whatever the edge time of clk_lo.
+* Each stage is AC coupled onto a gate that a replica of its own inverter
+* biases at that inverter's threshold. An edge is then taken at the middle of
+* the swing that drives it, and a threshold that moves with temperature can't
+* turn slow edges into a duty error. The stages run from clk_en, which comes
+* three clk_ref cycles before lo_en, because each coupling capacitor needs
+* about 20 ns to settle once its input starts to toggle, and a duty error in
+* that time makes adjacent switch gates overlap.
+XCIN1 in1_gate clk_lo sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, bottom plate on the pin, about 20 times the gate it drives
+XRIN1 in1_gate in1_bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 4 ns with XCIN1
+XMPR1 in1_bias in1_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of MP1IN
+XMNR1 in1_bias in1_bias rep1_stack vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of MN1IN
+XMNR1E rep1_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of MN1INE, no current in sleep
+XMP1IN clk_in_b in1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the n side
+XMN1IN clk_in_b in1_gate in1_stack vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4/2 moved no edge by more than 2 ps
+XMN1INE in1_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MN1IN
+XMP1INE clk_in_b clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds clk_in_b high in sleep
+
+XCIN2 in2_gate clk_in_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as XCIN1
+XRIN2 in2_gate in2_bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, as XRIN1
+XMPR2 in2_bias in2_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of MP2IN
+XMNR2 in2_bias in2_bias rep2_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of MN2IN
+XMNR2E rep2_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of MN2INE, no current in sleep
+XMP2IN clk_in in2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x the n side
+XMN2IN clk_in in2_gate in2_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong, the pass-gate leg loads it resistively
+XMN2INE in2_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as MN2IN
+XMP2INE clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds clk_in high in sleep
+
 * CLOCK SPLITTER
 * The true leg starts with a NAND and the complement leg with a pass gate, so
 * the rising edges of clk_t and clk_c each come from one falling edge and one
-* inverter. The pass gate is sized to the NAND fall at tt. Both clocks stop low
-* in sleep, which parks both flops with y precharged and only z to clear.
-XMPT1 clk_t_b clk_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of clk_lo and en
+* inverter. Both legs are sized well above the flop load, because the pass
+* gate's delay moves over the corners in proportion to its resistance. Both
+* clocks stop low in sleep, which parks both flops with y precharged and only
+* z to clear.
+XMPT1 clk_t_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of clk_in and en
 XMPT1E clk_t_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirrors MPC1E on the other leg
-XMNT1 clk_t_b clk_lo clk_t_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clk_lo on top, en settles first
-XMNT1E clk_t_stack en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MNT1
-XMNC1 clk_lo en clk_c_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate, sets the I-to-Q skew
-XMPC1 clk_lo en_b clk_c_b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as MNC1
+XMNT1 clk_t_b clk_in clk_t_stack vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk_in on top, en settles first
+XMNT1E clk_t_stack en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as MNT1
+XMNC1 clk_in en clk_c_b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, sized with MNT1 for the I-to-Q skew
+XMPC1 clk_in en_b clk_c_b vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MNC1
 XMPC1E clk_c_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds clk_c_b high in sleep, mirrors MPT1E
 
 XMNT2 clk_t clk_t_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 4 fF of flop clock gates

@@ -5,7 +5,7 @@
 xseq clk_ref rst_n wake bw_sel bias_en tia_en lo_en ready vdd vss wimn_seq
 
 * LO AND MIXER
-xlodiv clk_lo lo_en i ib q qb vdd vss wimn_lodiv
+xlodiv clk_lo lo_en tia_en i ib q qb vdd vss wimn_lodiv
 xcore rf_in i ib q qb lo_en bb0 bb90 bb180 bb270 vdd vss wimn_core
 
 * BASEBAND
