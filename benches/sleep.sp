@@ -22,7 +22,7 @@ vrfsource rf_src 0 0
 .meas tran bias_en_low when v(xdut.bias_en)={vdd/2} fall=1
 
 .control
-save i(vdd) i(viref) v(xdut.lo_en) v(xdut.bias_en)
+save i(vdd) i(viref) v(xdut.lo_en) v(xdut.bias_en) v(xdut.tia_en)
 run
 
 * CURRENT ASLEEP
@@ -35,5 +35,24 @@ let total_ua = vdd_ua + iref_ua
 echo "vdd_current_ua = $&vdd_ua"
 echo "iref_current_ua = $&iref_ua"
 echo "current_ua = $&total_ua"
+
+* ENTRY INTO SLEEP
+* Charge from vdd over 0.4 us from the fall of tia_en, which holds the
+* shutdown of both TIAs and the fall of bias_en. Nothing is subtracted, since
+* the current before the fall is not in the window and sleep adds under 1 fC.
+let half_vdd = vecmax(v(xdut.bias_en)) / 2
+let tia_en_fall = -1
+meas tran tia_en_fall when v(xdut.tia_en)=$&half_vdd fall=1
+if tia_en_fall > 0
+  let entry_end = tia_en_fall + 0.4e-6
+  meas tran entry_charge integ i(vdd) from=$&tia_en_fall to=$&entry_end
+  meas tran entry_peak min i(vdd) from=$&tia_en_fall to=$&entry_end
+  let entry_nc = -entry_charge * 1e9
+  let entry_ma = -entry_peak * 1e3
+  echo "entry_charge_nc = $&entry_nc"
+  echo "entry_peak_ma = $&entry_ma"
+else
+  echo "no entry figures: tia_en never falls"
+end
 .endc
 .end

@@ -21,5 +21,5 @@ XMDIV div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 XRTOP div_top vcm vss sky130_fd_pr__res_high_po w=1 l=386  $ 126 kohm
 XRBOT vcm vss vss sky130_fd_pr__res_high_po w=1 l=165  $ 54 kohm, 10 uA in total
 XMVCMOFF vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ parks at vss
-XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2  $ 3.6 pF, bottom plate on vss, 0.14 us settling
+XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2  $ 3.6 pF, bottom plate on vss, time constant 0.14 us with the divider
 .ends wimn_bias
