@@ -35,7 +35,7 @@ plots:
 clean:
 	rm -rf build spec
 
-# start of both TIAs from the high state at ss_cold, a run outside CI
+# start of both TIAs from sleep and from the high state at ss_cold, a run outside CI
 startup: setup
 	for mode in 0 1; do signoff sim $(CONFIG) tia_startup --corner ss_cold --at bw_mode=$$mode --out build/signoff/startup; done
 

@@ -7,10 +7,12 @@ wimnpath TIA loop stability, differential and common-mode phase margin
 .param bw_mode=1
 
 * RECEIVER SLICE
-* Bias, both TIAs, the mixer switch quad with its DC block and source, and
-* the output loads. The loop is broken at the series resistor between each
-* OTA output (xtia.ota_out*) and its output pin, so every copy exposes both
-* sides of that resistor to the injections below.
+* Bias, both TIAs, the drawn mixer core with its DC block and source, and the
+* output loads. Every LO input of the core is tied to sw_gate, so its NAND3
+* slices hold all four switches open (0) or closed (vdd). The loop is broken
+* at the series resistor between each OTA output (xtia.ota_out*) and its
+* output pin, so every copy exposes both sides of that resistor to the
+* injections below.
 .subckt stb_slice sw_gate vdd
 vref_sup ref_sup 0 1.8
 iref_src ref_sup iref 10u
@@ -20,18 +22,7 @@ xbias iref vdd ibias_i ibias_q vcm vdd 0 wimn_bias
 xtia_i bb0 bb180 out_ip out_in vcm ibias_i vdd bw_sel vdd 0 wimn_tia
 xtia_q bb90 bb270 out_qp out_qn vcm ibias_q vdd bw_sel vdd 0 wimn_tia
 vbw bw_sel 0 {bw_mode*vdd}
-* same switches, DC block and wire estimates as in wimn_core
-xsw0 rf sw_gate bb0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw90 rf sw_gate bb90 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw180 rf sw_gate bb180 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw270 rf sw_gate bb270 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xdc_block rf ant sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33
-c_bottom_block ant 0 0.6p
-c_wire_rf rf 0 100f
-c_wire_bb0 bb0 0 50f
-c_wire_bb90 bb90 0 50f
-c_wire_bb180 bb180 0 50f
-c_wire_bb270 bb270 0 50f
+xcore ant sw_gate sw_gate sw_gate sw_gate sw_gate bb0 bb90 bb180 bb270 vdd 0 wimn_core
 r_source ant 0 50
 c_load_ip out_ip 0 1p
 c_load_in out_in 0 1p
