@@ -10,11 +10,14 @@ wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
 .param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 
 * SEGMENTS
-* RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up and is not fitted.
-.param t1=2.0u
-.param t2={bw_mode > 0.5 ? 2.65u : 3.0u}
-.param t3={bw_mode > 0.5 ? 3.3u : 4.0u}
-.param tstop={bw_mode > 0.5 ? 3.95u : 5u}
+* RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up in
+* the 1 MHz mode, and its tail is fitted with the others. The later segments
+* hold two time constants at the slowest corner of each mode.
+.param t1={bw_mode > 0.5 ? 1.2u : 1.3u}
+.param segment={bw_mode > 0.5 ? 0.45u : 0.9u}
+.param t2={t1 + segment}
+.param t3={t2 + segment}
+.param tstop={t3 + segment}
 
 * RF SOURCE
 * The tone is locked to clk_lo and steps its phase at each segment.
@@ -25,7 +28,7 @@ brf rf_src 0 v=v(amp)*sin(2*pi*433e6*time + v(phase))
 .tran 100p {tstop} 0 100p
 
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel) v(xdut.lo_en)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel) v(xdut.lo_en) v(ready)
 run
 let iout = v(out_ip) - v(out_in)
 let qout = v(out_qp) - v(out_qn)
@@ -35,6 +38,6 @@ let ivdd = i(vdd)
 let lo_en = v(xdut.lo_en)
 set wr_singlescale
 set wr_vecnames
-wrdata rx_wave.txt iout qout vport iport v(phase) v(wake) v(amp) ivdd v(vdd) v(bw_sel) lo_en
+wrdata rx_wave.txt iout qout vport iport v(phase) v(wake) v(amp) ivdd v(vdd) v(bw_sel) lo_en v(ready)
 .endc
 .end

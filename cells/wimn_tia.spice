@@ -139,8 +139,8 @@ XMD2OFF vcmfb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 
 * FEEDBACK NETWORK
 * Every MIM capacitor here has its bottom plate (c1) on the OTA input side.
-XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=22.55  $ 3.86 kohm, centres both modes in their windows with the bank
-XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=22.55  $ 3.86 kohm
+XRF1 outp inn vss sky130_fd_pr__res_high_po w=2 l=22.35  $ 3.83 kohm, centres both modes in their windows with the bank
+XRF2 outn inp vss sky130_fd_pr__res_high_po w=2 l=22.35  $ 3.83 kohm
 XCF1 outp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF, 1 MHz mode
 XCF2 outn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=24 m=24  $ 43.6 pF
 c_bottom_cf1 inn vss 0.41p  $ bottom plate of XCF1, 17 fF per 30 um unit

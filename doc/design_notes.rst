@@ -36,6 +36,39 @@ LO divider and mixer core
   plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
   0.6 pF for 33 plates of 30 um, which is the estimate now in the cell.
 
+LO input stage
+--------------
+
+The widths below are the mean widths at vdd/2 of the I pulses (0 and 180 degrees) less those of the Q
+pulses (90 and 270 degrees), from a scratch deck of the divider and the core with resistive baseband
+loads, outside the project. About +7 ps reads as balanced, because the gate width at vdd/2 is not the
+conduction width.
+
+- With the first splitter, the I and Q widths parted as the ``clk_lo`` edges slowed: 0.0 ps at 60 ps
+  edges, 16.4 ps at 150 ps and 35.2 ps at 250 ps at tt, and 33.7 ps at 150 ps at ss_cold. The NAND of
+  the true leg and the pass gate of the complement leg switch at different input levels.
+- A shared NAND input stage ahead of the splitter gave both legs one edge, but its own threshold
+  moved from 0.455 vdd at ss_cold to 0.524 vdd at ff, 85 C, 1.62 V (DC sweeps), and slow edges turned
+  that into a duty error of 47 ps at ss_cold with 250 ps edges. No ratio of the p and n devices held
+  the threshold within 0.029 vdd of the middle over the corners, because the threshold moves with
+  temperature.
+- We AC couple ``clk_lo`` (0.1 pF) onto the gate of an inverter that a replica of itself biases at its
+  own threshold through 40 kohm, so the edge is taken at the middle of the input swing. A second
+  inverter after it still moved the duty by 14 ps over the corners, so the second stage is built the
+  same way. Replicas scaled down from their inverters (2/1 against 8/4) did not track at ss_hot
+  (9 ps of duty error), so each replica equals its inverter.
+- With a sharp on-chip edge the splitter itself moved by 40 ps between ss and ff, because the pass
+  gate's delay follows its resistance. A weak cross-coupled pair across the legs made it worse (more
+  than 100 ps), and was removed. Wider legs (pass gate 1 um, NAND nfets 2 um) and a strong second
+  stage (5/2.5) give +5.4 ps at tt, +13.3 ps at ss_cold, +0.3 ps at ss_hot and +4.1 ps at ff_hot with
+  60 ps edges, and +23.3 ps at ss_cold with 250 ps edges.
+- The ``core`` bench read a gate crossing of 1.31 V at ss_cold with 340 ps edges, against 0.96 V with
+  60 ps edges. Each coupling capacitor settles for about 20 ns once its input starts to toggle, and
+  the stages were enabled by ``lo_en``, so the first LO periods carried a duty error that slow edges
+  made large. The input stages now run from ``tia_en`` (the divider's ``clk_en``), three ``clk_ref``
+  cycles before ``lo_en``, and the crossing is 0.961 V again (``core`` bench on the extracted core,
+  ss_cold).
+
 TIA and bias
 ------------
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through the plan and reported only faults they could show. The table keeps each finding with its
 failing case, the fix that the plan took (or why none), and the test or run that covers it now. A second
-reading of the plan added R12 to R15.
+reading of the plan added R12 to R15, and a review of the first cut added R16 to R28.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +116,109 @@ reading of the plan added R12 to R15.
        25.5 dB at 48.5 % (first cut), and 30.2 dB at 49.25 % and 34.7 dB at 50.75 % (1.8 pF output
        capacitors). The ``rx`` bench drives ``clk_lo`` at 49.5 %, the worse end at tt.
      - ``function_typical``, ``function``, ``function_mismatch``
+
+Second review, after the first cut
+----------------------------------
+
+The first cut was read again with its netlists and waveforms, and its ``rx`` method was cross-checked by
+low-IF tones read by a DFT. R16 to R28 continue the numbering. Where a figure of the review came from
+short runs of single blocks outside the project, our own shortest run that confirms it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - serious
+     - The 1 MHz mode gave 698.6 kHz at ff_hot against 700 kHz, and 1258 kHz at ss_cold. Both modes
+       share ``Rf``, and the 250 kHz mode sat at 320.0 of 325 kHz at ss_cold.
+     - ``Rf`` 1.7 % lower and the ``Cf`` bank 73 units instead of 70, which centres both modes
+       together. The windows are read again on the extracted core.
+     - ``bandwidth_1m``, ``bandwidth_250k`` at every corner
+   * - R17
+     - serious
+     - CI took 178 to 281 CPU-minutes, 90 to 140 minutes on a two-core machine.
+     - Wake-up shortened (R18), so the first segment of every ``rx`` run is fitted and ends at 1.2 us
+       (1 MHz mode) or 1.3 us (250 kHz mode), later segments of 0.45 us and 0.9 us, a shorter
+       ``blocker`` bench, faults on the ``stability`` bench and the layout.
+     - CI's ``times`` line and the run-time table of the design notes
+   * - R18
+     - serious
+     - Wake-up 1.85 us at ff_hot. The class-AB gates were kicked above vdd at ``tia_en`` and drained
+       through 200 kohm for about 1 us. Confirmed by ``tia_startup`` from sleep (output common mode
+       within 20 mV of ``vcm`` 0.91 to 1.22 us after ``wake``).
+     - A start window of 126 to 150 ns after ``tia_en`` ties the gates to a 70 uA ``vbp2`` branch. A
+       timer charged from the bias mirror sets the window, so the slow corners get the longest one.
+       No precharge of ``rf`` was needed.
+     - ``wakeup`` at every corner, ``tia_startup`` at every corner
+   * - R19
+     - serious
+     - A precharge through the NAND3 slices would put a series device on the pulse-ending edge.
+     - No precharge is used (R18), so the slices are unchanged.
+     - ``core_gate_overlap``
+   * - R20
+     - moderate
+     - ``ready`` came 24 cycles after the synchronised ``wake`` while the gain settled only at 1.85 us.
+     - ``ready`` counts set from the slowest wake-up measured after R18, with margin. ``rx`` prints
+       the gain error at the ``ready`` edge in the 1 MHz mode.
+     - ``rx`` (``ready_error_db``), sequencer testbench (not built yet, listed in ``signoff/pending``)
+   * - R21
+     - moderate
+     - A DC switch resistance misses the conduction that the skewed gate edges cut off.
+     - The model takes the switch conductance from a transient of the extracted core.
+     - ``model_agreement``, not built yet (listed in ``signoff/pending``)
+   * - R22
+     - moderate
+     - S11 at ss_hot was 0.7 dB from its limit on the schematic, and the drawn core adds capacitance at
+       ``rf``.
+     - The trunk is drawn short on met4, with the DC block's met3 plate on ``rf_in``. The extraction
+       gives 84 fF on ``rf``, against the 100 fF estimate.
+     - ``s11`` at every corner on the extracted core
+   * - R23
+     - moderate
+     - Three fitted RF phases determine the I/Q map exactly, so any error of a fitted final value goes
+       straight into it.
+     - The first segment is fitted too, from 300 ns after ``lo_en``, so four phases over-determine the
+       map, and ``rx`` prints its residual (``map_residual_pct``).
+     - ``function``, ``function_mismatch``, tests of the measurement code
+   * - R24
+     - moderate
+     - At entry into sleep the class-AB gates were dragged low, so the output pfets drove the outputs
+       against the pull-downs.
+     - A pfet from each gate to vdd, gated by ``tia_en``.
+     - ``sleep`` bench, ``entry_charge_nc``
+   * - R25
+     - serious
+     - The two legs of the clock splitter switched at different input levels, so the I and Q pulse
+       widths parted as the ``clk_lo`` edges slowed. Confirmed by a scratch deck of the divider and
+       core (16.4 ps at tt and 33.7 ps at ss_cold with 150 ps edges).
+     - Two AC-coupled stages, each biased at its own threshold by a replica, give both legs one
+       on-chip edge taken at the middle of the input swing. The pin takes edges up to 340 ps (a plain
+       sine) with a duty of 49.5 to 50.5 %, and every ``rx`` run uses 340 ps edges.
+     - ``function`` at every corner; ``make crossed`` runs ss_cold at both duty ends
+   * - R26
+     - minor
+     - ``XMTE`` was 11 mV from leaving saturation at ss, -40 C, 1.62 V with high R, because both
+       degeneration resistors carried the tail current.
+     - The tail is split in two halves, one to each source, and one 20 kohm resistor joins the sources,
+       so it carries no bias current. The margin is 202 mV in both cases (operating point).
+     - ``phase_margin_cm``, ``make crossed``
+   * - R27
+     - moderate
+     - No bench carries the pad and ESD capacitance at ``rf_in``.
+     - The datasheet will give S11 against shunt capacitance from the model.
+     - Datasheet curve, not built yet (the model is listed in ``signoff/pending``)
+   * - R28
+     - moderate
+     - The ``blocker`` bench read a zero-IF step, on which the offset that the blocker brings settles,
+       and took I and Q together.
+     - BLOCKER_FIX
+     - ``blocker``, ``blocker_5dbm``
 
 Recorded runs
 -------------

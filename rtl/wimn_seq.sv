@@ -15,8 +15,8 @@ module wimn_seq (
     // STEPS, IN GATED CYCLES AFTER THE SYNCHRONISED WAKE
     localparam logic [5:0] TiaStep   = 6'd3;
     localparam logic [5:0] LoStep    = 6'd6;
-    localparam logic [5:0] ReadyFast = 6'd24;  // bw_sel = 1, 1 MHz mode
-    localparam logic [5:0] ReadySlow = 6'd48;  // bw_sel = 0, 250 kHz mode
+    localparam logic [5:0] ReadyFast = 6'd16;  // bw_sel = 1, 1 MHz mode
+    localparam logic [5:0] ReadySlow = 6'd44;  // bw_sel = 0, 250 kHz mode
 
     logic       clk_gated;
     logic       gate_enable;

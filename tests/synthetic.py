@@ -14,10 +14,13 @@ def first_order(time, start, begin_value, final_value, tau):
 
 def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_mw=6.0, t_lo=0.5e-6,
              schedule=((0.0, 0.0), (2.0e-6, math.pi), (2.65e-6, math.pi / 2), (3.3e-6, 3 * math.pi / 2)), stop=3.95e-6,
-             emf=6.3246e-3, vdd=1.8, wake_at=3.5e-9, one_mhz=True, swap_q=False, offsets=(0.004, -0.003)):
+             emf=6.3246e-3, vdd=1.8, wake_at=3.5e-9, one_mhz=True, swap_q=False, offsets=(0.004, -0.003),
+             startup=250e-9, kick=(0.008, -0.008), first_scale=1.0, t_ready=1.6e-6):
     """The columns of rx_wave.txt for a receiver with the given figures.
 
     The Q channel leads by the phase error that gives image_db, and the LO leaks a fixed 433 MHz term onto rf_in.
+    For startup after lo_en rises at t_lo the outputs sit at the offsets plus kick, and then settle. The first
+    segment's final output is scaled by first_scale.
     """
     time = np.arange(0, stop + STEP / 2, STEP)
     amplitude = emf / 2 * 10 ** (gain / 20)
@@ -33,10 +36,15 @@ def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_m
         target = np.array([amplitude * math.sin(level), amplitude * math.cos(level + error)]) * (-1 if swap_q else 1) ** np.array([0, 1])
         target = target + np.array(offsets)
         if number == 0:
-            running = inside & (time >= t_lo)
-            iout[inside & (time < t_lo)], qout[inside & (time < t_lo)] = offsets
-            iout[running] = first_order(time[running], t_lo, offsets[0], target[0], tau)
-            qout[running] = first_order(time[running], t_lo, offsets[1], target[1], tau)
+            target = first_scale * (target - offsets) + offsets
+            held = inside & (time < t_lo)
+            starting = inside & (time >= t_lo) & (time < t_lo + startup)
+            running = inside & (time >= t_lo + startup)
+            iout[held], qout[held] = offsets
+            iout[starting], qout[starting] = np.array(offsets) + kick
+            begin = np.array(offsets) + kick
+            iout[running] = first_order(time[running], t_lo + startup, begin[0], target[0], tau)
+            qout[running] = first_order(time[running], t_lo + startup, begin[1], target[1], tau)
         else:
             iout[inside] = first_order(time[inside], start, previous[0], target[0], tau)
             qout[inside] = first_order(time[inside], start, previous[1], target[1], tau)
@@ -49,40 +57,50 @@ def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_m
         "time": time, "iout": iout, "qout": qout, "vrf": vrf, "irf": irf, "phase": phase,
         "wake": np.where(time >= wake_at, vdd, 0.0), "amp": np.full_like(time, emf),
         "ivdd": np.full_like(time, -power_mw * 1e-3 / vdd), "vdd": np.full_like(time, vdd),
-        "bw": np.full_like(time, vdd if one_mhz else 0.0),
+        "bw": np.full_like(time, vdd if one_mhz else 0.0), "lo_en": np.where(time >= t_lo, vdd, 0.0),
+        "ready": np.where(time >= t_ready, vdd, 0.0),
     }
     return columns
 
 
-def blocker_waves(gain=30.0, drops=(0.0, 0.4, 1.6), tau=160e-9, emf=2e-3, blocker_ripple=0.3, offset_step=0.03,
-                  offset_tau=250e-9, schedule=((0.0, 0.0, 0), (2.0e-6, math.pi, 0), (2.6e-6, 0.0, 0), (3.2e-6, 0.0, 1),
-                                               (3.8e-6, math.pi, 1), (4.4e-6, 0.0, 1), (5.0e-6, 0.0, 2),
-                                               (5.6e-6, math.pi, 2), (6.2e-6, 0.0, 2)), stop=6.8e-6, t_lo=0.5e-6, vdd=1.8):
-    """The columns of blocker_wave.txt: the wanted gain falls by drops[level] at each blocker level.
+def blocker_waves(gain=30.0, drops=((0.0, 0.0), (0.4, 0.2), (1.6, 0.8)), offsets=((0.0, 0.0), (0.025, -0.015), (0.06, -0.04)),
+                  f_if=1e6, t_read=1.2e-6, read=1e-6, gap=0.4e-6, tau=160e-9, offset_tau=250e-9, emf=2e-3,
+                  blocker_ripple=0.3, image=0.05, t_lo=0.5e-6, vdd=1.8, stop=None):
+    """The columns of blocker_wave.txt with a wanted tone f_if above the LO and blockers off, at -10 and at -5 dBm.
 
-    Each blocker step also moves the output offset by offset_step, which settles with offset_tau.
+    At blocker level k the I and Q gains fall by drops[k] dB and the outputs move by offsets[k] V. Gains settle with
+    tau after each step and offsets with offset_tau. The Q channel takes image as a fraction of the I amplitude in phase.
     """
+    t_10dbm = t_read + read
+    t_5dbm = t_10dbm + gap + read
+    stop = stop or t_5dbm + gap + read
     time = np.arange(0, stop + STEP / 2, STEP)
-    levels = [0.0, 0.2, 0.3557]
+    levels = np.array([0.0, 0.2, 0.3557])
+    steps = [(t_lo, 0), (t_10dbm, 1), (t_5dbm, 2)]
     amplitude = emf / 2 * 10 ** (gain / 20)
-    iout, qout, phase, blocker, offset = (np.zeros_like(time) for _ in range(5))
-    previous = np.zeros(2)
-    for number, (start, level, step) in enumerate(schedule):
-        stop_here = schedule[number + 1][0] if number + 1 < len(schedule) else stop + STEP
-        inside = (time >= start) & (time < stop_here)
-        phase[inside], blocker[inside] = level, levels[step]
-        scale = amplitude * 10 ** (-drops[step] / 20)
-        target = np.array([scale * math.sin(level), scale * math.cos(level)])
-        begin = max(start, t_lo) if number == 0 else start
-        running = inside & (time >= begin)
-        iout[running] = first_order(time[running], begin, previous[0], target[0], tau)
-        qout[running] = first_order(time[running], begin, previous[1], target[1], tau)
-        previous = np.array([iout[inside][-1], qout[inside][-1]])
-        if number and step != schedule[number - 1][2]:
-            offset += np.where(time >= start, offset_step * (1 - np.exp(-np.clip(time - start, 0, None) / offset_tau)), 0.0)
+    envelope, offset = np.zeros((2, len(time))), np.zeros((2, len(time)))
+    blocker = np.zeros_like(time)
+    previous_gain, previous_offset = np.zeros(2), np.zeros(2)
+    for number, (start, level) in enumerate(steps):
+        after = time >= start
+        blocker[after] = levels[level]
+        gains = amplitude * 10 ** (-np.array(drops[level]) / 20)
+        for channel in range(2):
+            envelope[channel][after] += (gains[channel] - previous_gain[channel]) * (1 - np.exp(-(time[after] - start) / tau))
+            if number:
+                offset[channel][after] += (offsets[level][channel] - previous_offset[channel]) * (
+                    1 - np.exp(-(time[after] - start) / offset_tau))
+        previous_gain, previous_offset = gains, np.array(offsets[level])
+    angle = 2 * math.pi * f_if * time + 0.3
     ripple = blocker_ripple * (blocker / levels[2]) * np.sin(2 * math.pi * 20e6 * time)
-    return {"time": time, "iout": iout + ripple + offset, "qout": qout - ripple + offset, "phase": phase, "blocker": blocker,
-            "amp": np.full_like(time, emf), "vdd": np.full_like(time, vdd)}
+    iout = envelope[0] * np.cos(angle) + offset[0] + ripple
+    qout = envelope[1] * (np.sin(angle) + image * np.cos(angle)) + offset[1] - ripple
+    edges = [(t_read, t_10dbm), (t_10dbm + gap, t_5dbm), (t_5dbm + gap, stop)]
+    gate = np.zeros_like(time)
+    for begin, end in edges:
+        gate[(time >= begin) & (time <= end)] = 1.0
+    return {"time": time, "iout": iout, "qout": qout, "blocker": blocker, "amp": np.full_like(time, emf),
+            "fif": np.full_like(time, f_if), "read": gate, "vdd": np.full_like(time, vdd)}
 
 
 def write(path, columns, names=None):

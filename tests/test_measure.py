@@ -2,9 +2,10 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from tests import synthetic
-from wimnpath import blocker_post, measure, rx_post
+from wimnpath import measure, rx_post
 from wimnpath.measure import MeasureError
 
 
@@ -36,8 +37,35 @@ def test_s11(rx_figures):
 
 
 def test_wakeup(rx_figures):
-    within_1db = 0.5e-6 + 160e-9 * math.log(1 / (1 - 10 ** (-1 / 20))) - 3.5e-9
+    # The outputs sit at offsets plus kick for 250 ns after lo_en at 0.5 us, then settle onto the phase-0 output.
+    amplitude = 6.3246e-3 / 2 * 10 ** (30 / 20)
+    final = np.array([0.0, amplitude * math.cos(2 * math.atan(10 ** (-35 / 20)))])
+    kick = np.array([0.008, -0.008])
+
+    def short_of_1db(elapsed):
+        return np.linalg.norm(final + (kick - final) * math.exp(-elapsed / 160e-9)) / np.linalg.norm(final) - 10 ** (-1 / 20)
+
+    within_1db = 0.5e-6 + 250e-9 + brentq(short_of_1db, 0, 1e-6) - 3.5e-9
     assert rx_figures["wakeup_us"] == pytest.approx(within_1db * 1e6, abs=0.01)
+
+
+def test_gain_error_at_ready(tmp_path):
+    # ready rises 0.15 us into the settling that starts 250 ns after lo_en, so the output is still short.
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_ready=0.9e-6), rx_post.COLUMNS)
+    figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
+    amplitude = 6.3246e-3 / 2 * 10 ** (30 / 20)
+    final = np.array([0.0, amplitude * math.cos(2 * math.atan(10 ** (-35 / 20)))])
+    kick = np.array([0.008, -0.008])
+    at_ready = final + (kick - final) * math.exp(-0.15e-6 / 160e-9)
+    expected = 20 * math.log10(np.linalg.norm(at_ready) / np.linalg.norm(final))
+    assert expected < -3
+    assert figures["ready_error_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_ready_after_the_first_segment_fails(tmp_path):
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_ready=2.2e-6), rx_post.COLUMNS)
+    with pytest.raises(MeasureError, match="ready rises"):
+        rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
 
 
 def test_power(rx_figures):
@@ -108,16 +136,6 @@ def test_fit_at_range_edge_fails():
         measure.fit_settling([(time, [values])], (100e-9, 10e-6))
 
 
-# BLOCKER
-
-def test_blocker_drops(tmp_path):
-    synthetic.write(tmp_path / "blocker_wave.txt", synthetic.blocker_waves(), blocker_post.COLUMNS)
-    figures = blocker_post.analyse(measure.read_table(tmp_path / "blocker_wave.txt", blocker_post.COLUMNS))
-    assert figures["gain_drop_db"] == pytest.approx(0.4, abs=0.05)
-    assert figures["gain_drop_5dbm_db"] == pytest.approx(1.6, abs=0.05)
-    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
-
-
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -146,8 +164,131 @@ def test_truncated_run_fails(tmp_path):
 
 
 def test_unsettled_wakeup_gives_no_figure(tmp_path, capsys):
-    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_lo=1.9e-6), rx_post.COLUMNS)
+    # The first segment's fit starts at 1.75 us, and the output is 1.4 dB short at its end.
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_lo=1.45e-6), rx_post.COLUMNS)
     figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
     assert "wakeup_us" not in figures
     assert "no wake-up figure" in capsys.readouterr().out
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
+    assert figures["map_residual_pct"] < 0.1
+
+
+# RX FIRST SEGMENT AND MAP RESIDUAL
+
+def rx_analyse(folder, **settings):
+    synthetic.write(folder / "rx_wave.txt", synthetic.rx_waves(**settings), rx_post.COLUMNS)
+    return rx_post.analyse(measure.read_table(folder / "rx_wave.txt", rx_post.COLUMNS))
+
+
+def test_exact_map_has_no_residual(rx_figures):
+    assert rx_figures["map_residual_pct"] < 0.05
+    assert rx_figures["settling_misfit_pct"] < 0.1
+
+
+def test_first_segment_is_fitted(tmp_path):
+    # The first segment alone settles onto twice its output. The fitted map then misses every segment by a
+    # quarter of that error, and its wanted sideband grows by half the error on the cos column of Q.
+    figures = rx_analyse(tmp_path, first_scale=2.0)
+    amplitude = 6.3246e-3 / 2 * 10 ** (30 / 20)
+    error = 2 * math.atan(10 ** (-35 / 20))
+    wanted = amplitude / 2 * abs(math.sin(error) + 1j * (1 + 1.5 * math.cos(error)))
+    assert figures["map_residual_pct"] == pytest.approx(100 * amplitude * math.cos(error) / 4 / wanted, rel=0.01)
+
+
+def test_map_residual_of_one_wrong_final():
+    phases = [0.0, math.pi, math.pi / 2, 3 * math.pi / 2]
+    mapping = np.array([[0.0, 0.1], [0.1, 0.0]])
+    offsets = np.array([0.004, -0.003])
+    finals = np.column_stack([np.cos(phases), np.sin(phases)]) @ mapping.T + offsets
+    finals[2] += [0.003, -0.004]
+    fitted, fitted_offsets = measure.quadrature_map(phases, finals)
+    assert measure.map_residual(phases, finals, fitted, fitted_offsets) == pytest.approx(0.005 / 4, rel=1e-6)
+
+
+def test_startup_just_inside_the_delay_passes(tmp_path):
+    figures = rx_analyse(tmp_path, startup=280e-9)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
+    assert figures["bandwidth_khz"] == pytest.approx(1e6 / (2 * math.pi * 160), rel=0.02)
+    assert figures["map_residual_pct"] < 0.05
+
+
+@pytest.mark.parametrize("startup", [400e-9, 600e-9])
+def test_output_still_starting_fails(tmp_path, startup):
+    with pytest.raises(MeasureError, match="first segment .*still starting"):
+        rx_analyse(tmp_path, startup=startup)
+
+
+def test_late_lo_en_fails(tmp_path):
+    with pytest.raises(MeasureError, match="before its fit would start"):
+        rx_analyse(tmp_path, t_lo=1.9e-6)
+
+
+def test_short_first_fit_fails(tmp_path):
+    with pytest.raises(MeasureError, match="less than 0.5 of the time constant"):
+        rx_analyse(tmp_path, t_lo=1.65e-6)
+
+
+def test_bad_later_segment_fails(tmp_path):
+    waves = synthetic.rx_waves()
+    bump = (waves["time"] > 2.8e-6) & (waves["time"] < 2.9e-6)
+    waves["iout"] = waves["iout"] + 0.01 * bump
+    synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
+    with pytest.raises(MeasureError, match="segment 3 departs"):
+        rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.0), (0.0, 0.002)])
+def test_worst_settling_misfit_is_taken(first, second):
+    time = np.linspace(0, 1e-6, 400)
+    clean = 1 - np.exp(-time / 100e-9)
+    pieces = [(time, [clean + first * np.sin(2e7 * time)]), (time, [clean + second * np.sin(2e7 * time)])]
+    misfit = measure.settling_misfit(pieces, 100e-9)
+    assert max(misfit) == pytest.approx(0.002 / math.sqrt(2), rel=0.05)
+    assert np.argmax(misfit) == (0 if first > second else 1)
+
+
+@pytest.mark.parametrize("one_mhz, tau, first, segment", [(True, 160e-9, 1.2e-6, 0.45e-6), (False, 670e-9, 1.3e-6, 0.9e-6)])
+def test_short_schedule(tmp_path, one_mhz, tau, first, segment):
+    # First segment ending soon after wake-up, as the shorter rx deck has it
+    schedule = tuple((start, phase) for start, phase in zip([0.0, first, first + segment, first + 2 * segment],
+                                                            [0.0, math.pi, math.pi / 2, 3 * math.pi / 2]))
+    figures = rx_analyse(tmp_path, one_mhz=one_mhz, tau=tau, schedule=schedule, stop=first + 3 * segment, t_ready=first - 0.1e-6)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
+    assert figures["image_rejection_db"] == pytest.approx(35.0, abs=0.5)
+    assert figures["bandwidth_khz"] == pytest.approx(1e6 / (2 * math.pi * tau * 1e9), rel=0.02)
+    assert figures["map_residual_pct"] < 0.05
+
+
+def test_three_phases_fail(tmp_path):
+    with pytest.raises(MeasureError, match="four or more distinct RF phases"):
+        rx_analyse(tmp_path, schedule=((0.0, 0.0), (2.0e-6, math.pi), (2.65e-6, math.pi / 2), (3.3e-6, math.pi)))
+
+
+# LO_EN COLUMN
+
+def write_with_lo_en(folder, lo_en):
+    waves = synthetic.rx_waves()
+    waves["lo_en"] = lo_en(waves["time"], waves["lo_en"])
+    synthetic.write(folder / "rx_wave.txt", waves, rx_post.COLUMNS)
+    return measure.read_table(folder / "rx_wave.txt", rx_post.COLUMNS)
+
+
+@pytest.mark.parametrize("lo_en, message", [
+    (lambda time, level: 1.8 - level, "already high"),
+    (lambda time, level: 0 * level, "never rises"),
+    (lambda time, level: np.where((time > 1.0e-6) & (time < 1.1e-6), 0.0, level), "changes 3 times"),
+    (lambda time, level: 1000 * level, "range 0 to 1.8 V"),
+    (lambda time, level: np.where(time > 2e-9, 1.8, 0.0), "before wake"),
+])
+def test_garbled_lo_en_fails(tmp_path, lo_en, message):
+    data = write_with_lo_en(tmp_path, lo_en)
+    with pytest.raises(MeasureError, match=message):
+        rx_post.analyse(data)
+
+
+def test_missing_lo_en_column_fails(tmp_path, capsys):
+    waves = synthetic.rx_waves()
+    del waves["lo_en"]
+    synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
+    assert rx_post.main(tmp_path) == 1
+    assert "no column lo_en" in capsys.readouterr().out

@@ -1,4 +1,4 @@
-"""Figures of the blocker bench: the wanted gain's drop under a blocker 20 MHz away."""
+"""Figures of the blocker bench: the wanted gain's drop under a blocker 20 MHz away, in the worse channel."""
 
 import math
 import sys
@@ -7,54 +7,97 @@ import numpy as np
 
 from wimnpath import measure
 from wimnpath.measure import MeasureError
-from wimnpath.rx_post import SKIP, piece
 
-COLUMNS = {"iout": "iout", "qout": "qout", "phase": "v(phase)", "blocker": "v(blocker)", "amp": "v(amp)", "vdd": "v(vdd)"}
-BEAT = 50e-9        # one period of the 20 MHz beat between blocker and LO
+COLUMNS = {"iout": "iout", "qout": "qout", "blocker": "v(blocker)", "amp": "v(amp)", "fif": "v(fif)", "read": "v(read)",
+           "vdd": "v(vdd)"}
+BEAT = 50e-9            # one period of the 20 MHz beat between blocker and LO
 BLOCKER_EMF = {"gain_drop_db": 0.2, "gain_drop_5dbm_db": 0.3557}    # -10 and -5 dBm available from 50 ohm
+DRIFT_ORDER = 1         # polynomial order of the offset in each read window
+HARMONICS = 4           # highest harmonic of the wanted tone in the fit
+MISFIT_LIMIT = 0.1      # rms misfit of a read window's fit, relative to the wanted tone's amplitude
+CHANNELS = ("i", "q")
 
 
 def baseband(data):
+    """Outputs averaged over one beat period. Each value is stamped at the end of its average, so that a read
+    window that ends at a blocker step holds nothing from after it."""
     step = BEAT / 1000
     time, iout = measure.moving_average(data["time"], data["iout"], BEAT, step)
     _, qout = measure.moving_average(data["time"], data["qout"], BEAT, step)
     return time, iout, qout
 
 
+def wanted_frequency(data):
+    frequency = float(np.median(data["fif"]))
+    if frequency <= 0 or np.ptp(data["fif"]) > 1e-6 * frequency:
+        raise MeasureError("the wanted tone's offset from the LO (column fif) is not one positive frequency")
+    return frequency
+
+
+def read_windows(data, frequency):
+    """(start, periods, blocker EMF) of each read window."""
+    windows = []
+    for number, (start, stop) in enumerate(measure.gate_windows(data["time"], data["read"], "the read gate"), 1):
+        cycles = (stop - start) * frequency
+        periods = round(cycles)
+        if periods < 1 or abs(cycles - periods) > 0.01:
+            raise MeasureError(f"read window {number} holds {cycles:.3f} periods of the wanted tone, not a whole number")
+        inside = (data["time"] >= start) & (data["time"] <= start + periods / frequency)
+        levels = data["blocker"][inside]
+        if np.ptp(levels) > 1e-6 + 1e-4 * abs(float(np.median(levels))):
+            raise MeasureError(f"the blocker level changes inside read window {number}")
+        windows.append((start, periods, float(np.median(levels))))
+    return windows
+
+
+def window_for(windows, emf, what):
+    found = [number for number, window in enumerate(windows) if abs(window[2] - emf) <= max(0.01 * emf, 1e-6)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} read windows with {what}, where exactly one is needed")
+    return found[0]
+
+
 def analyse(data):
-    key = data["phase"] + 100 * data["blocker"]
-    parts = measure.segments(data["time"], key)
-    levels = [round(float(data["blocker"][np.searchsorted(data["time"], (start + stop) / 2)]), 4) for start, stop, _ in parts]
-    phases = [float(data["phase"][np.searchsorted(data["time"], (start + stop) / 2)]) for start, stop, _ in parts]
+    frequency = wanted_frequency(data)
+    windows = read_windows(data, frequency)
     time, iout, qout = baseband(data)
+    emf = float(np.median(data["amp"]))
+    if emf <= 0:
+        raise MeasureError("the wanted tone's EMF (column amp) is not positive")
 
-    # SETTLING FIT
-    # The first segment holds the wake-up, and a segment that starts with a blocker step holds the offset
-    # that the blocker brings, which settles more slowly. Neither is measured.
-    kept = [number for number in range(1, len(parts)) if levels[number] == levels[number - 1]]
-    if not kept:
-        raise MeasureError("no segment follows another at the same blocker level")
-    pieces = [piece(time, [iout, qout], parts[number][0] + SKIP + BEAT, parts[number][1]) for number in kept]
-    tau, kept_finals = measure.fit_settling(pieces, (5e-9, 20e-6))
-    finals = dict(zip(kept, kept_finals))
+    # TONE FITS
+    # The polynomial takes up the offset that the blocker brings and its drift, so that neither can pass for signal.
+    readings, misfits = [], []
+    for start, periods, level in windows:
+        fits = [measure.tone_fit(time, values, frequency, start, periods, DRIFT_ORDER, HARMONICS)
+                for values in (iout, qout)]
+        for channel, (amplitude, _, misfit) in zip(CHANNELS, fits):
+            if abs(amplitude) < emf / 2:
+                raise MeasureError(f"channel {channel.upper()} shows no wanted tone at blocker EMF {level:.4g} V "
+                                   f"(less than unity gain)")
+            misfits.append(misfit / abs(amplitude))
+            if misfits[-1] > MISFIT_LIMIT:
+                raise MeasureError(f"channel {channel.upper()} at blocker EMF {level:.4g} V departs from tone plus "
+                                   f"offset by {100 * misfits[-1]:.2f} % rms of the tone, more than "
+                                   f"{100 * MISFIT_LIMIT:.1f} %")
+        readings.append(fits)
 
-    # PAIRS OF OPPOSITE PHASES AT EACH BLOCKER LEVEL
-    found = {}
-    for number, final in finals.items():
-        found.setdefault(levels[number], []).append((phases[number], final))
-    swings = {}
-    for level, pair in found.items():
-        if len(pair) != 2 or abs(abs(pair[0][0] - pair[1][0]) - math.pi) > 1e-3:
-            raise MeasureError(f"blocker level {level} V needs exactly two measured segments half a turn apart")
-        swings[level] = float(np.linalg.norm(pair[0][1] - pair[1][1])) / 2
-    if 0.0 not in swings:
-        raise MeasureError("no segment without the blocker")
-    figures = {"gain_db": 20 * math.log10(swings[0.0] / (float(np.median(data["amp"])) / 2))}
-    for name, emf in BLOCKER_EMF.items():
-        level = min(swings, key=lambda known: abs(known - emf))
-        if abs(level - emf) > 0.01 * emf:
-            raise MeasureError(f"no segment with a blocker of {emf} V EMF for {name}")
-        figures[name] = measure.gain_drop_db(swings[0.0], swings[level])
+    # DROPS, WORSE CHANNEL
+    # The beat average scales the tone by the same factor in every window, which only the gain figure needs.
+    reference = readings[window_for(windows, 0.0, "no blocker")]
+    scale = math.sin(math.pi * frequency * BEAT) / (math.pi * frequency * BEAT)
+    weaker = min(abs(amplitude) for amplitude, _, _ in reference) / scale
+    figures = {"gain_db": 20 * math.log10(weaker / (emf / 2))}
+    for name, blocker_emf in BLOCKER_EMF.items():
+        loaded = readings[window_for(windows, blocker_emf, f"a blocker of {blocker_emf} V EMF")]
+        drops = {channel: measure.gain_drop_db(abs(free[0]), abs(blocked[0]))
+                 for channel, free, blocked in zip(CHANNELS, reference, loaded)}
+        shift = max(abs(blocked[1][0] - free[1][0]) for free, blocked in zip(reference, loaded))
+        stem = name.removesuffix("_db")
+        figures[name] = max(drops.values())
+        figures |= {f"{stem}_{channel}_db": drop for channel, drop in drops.items()}
+        figures[stem.replace("gain_drop", "offset_shift") + "_mv"] = 1e3 * shift
+    figures["tone_misfit_pct"] = 100 * max(misfits)
     return figures
 
 

@@ -84,9 +84,67 @@ def phasor(time, values, frequency, start, stop, points_per_period=64):
     return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * frequency * (grid - start))) * np.exp(-2j * math.pi * frequency * start)
 
 
+def tone_fit(time, values, frequency, start, periods, order=1, harmonics=1, points_per_period=400):
+    """Least-squares fit of a tone at frequency, its harmonics up to the given one and a polynomial of the given
+    order, over whole periods from start.
+
+    Returns the tone's complex amplitude (cosine part real), the polynomial's coefficients in (t - middle) / span
+    from the constant term up, and the rms misfit.
+    """
+    if periods < 1 or periods != int(periods):
+        raise MeasureError(f"a tone fit needs a whole number of periods, not {periods}")
+    span = periods / frequency
+    count = int(periods) * points_per_period
+    grid = start + (span / count) * np.arange(count)
+    if start < time[0] or grid[-1] > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {start + span:.4g} s is outside the run")
+    uniform = np.interp(grid, time, values)
+    angle = 2 * math.pi * frequency * (grid - start)
+    tones = [function(number * angle) for number in range(1, harmonics + 1) for function in (np.cos, np.sin)]
+    slow = [((grid - start - span / 2) / span) ** power for power in range(order + 1)]
+    basis = np.column_stack(tones + slow)
+    solution = np.linalg.lstsq(basis, uniform, rcond=None)[0]
+    misfit = float(np.sqrt(np.mean(np.square(uniform - basis @ solution))))
+    return complex(solution[0], -solution[1]), solution[2 * harmonics:], misfit
+
+
 def window_mean(time, values, start, stop, step=1e-11):
     _, uniform = resample(time, values, start, stop, step)
     return float(np.mean(uniform))
+
+
+def logic_rise(time, values, high_level, name):
+    """Time at which a logic signal from 0 to high_level rises through half of it. It must rise exactly once."""
+    if np.any(values < -0.1 * high_level) or np.any(values > 1.1 * high_level):
+        raise MeasureError(f"{name} leaves the range 0 to {high_level:.3g} V of a logic signal")
+    high = values > high_level / 2
+    if high[0]:
+        raise MeasureError(f"{name} is already high at the start of the run")
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) == 0:
+        raise MeasureError(f"{name} never rises")
+    if len(changes) > 1:
+        raise MeasureError(f"{name} changes {len(changes)} times in the run, where it must rise once")
+    index = changes[0]
+    fraction = (high_level / 2 - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def gate_windows(time, values, name):
+    """(start, stop) of each stretch where a 0 to 1 gate signal is high, from its crossings of one half."""
+    if np.any(values < -0.1) or np.any(values > 1.1):
+        raise MeasureError(f"{name} leaves the range 0 to 1 of a gate")
+    high = values > 0.5
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    crossings = [float(time[index] + (0.5 - values[index]) / (values[index + 1] - values[index])
+                       * (time[index + 1] - time[index])) for index in changes]
+    if high[0]:
+        raise MeasureError(f"{name} is already high at the start of the run")
+    if high[-1]:
+        crossings.append(float(time[-1]))
+    if not crossings:
+        raise MeasureError(f"{name} is never high")
+    return list(zip(crossings[0::2], crossings[1::2]))
 
 
 # SEGMENTS
@@ -145,6 +203,16 @@ def final_values(pieces, tau):
     return np.array(finals)
 
 
+def settling_misfit(pieces, tau):
+    """Rms difference between each piece and its own settling curve with the shared tau, over every channel."""
+    misfit = []
+    for time, channels in pieces:
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - time[0]) / tau)])
+        errors = [values - basis @ np.linalg.lstsq(basis, values, rcond=None)[0] for values in channels]
+        misfit.append(float(np.sqrt(np.mean(np.square(errors)))))
+    return np.array(misfit)
+
+
 # RECEIVER FIGURES
 
 def quadrature_map(phases, finals):
@@ -160,6 +228,14 @@ def quadrature_map(phases, finals):
     basis = np.column_stack([np.cos(phases), np.sin(phases), np.ones_like(phases)])
     solution = np.linalg.lstsq(basis, finals, rcond=None)[0]
     return solution[:2].T, solution[2]
+
+
+def map_residual(phases, finals, mapping, offsets):
+    """Rms length of the (I, Q) residual of the fitted map over the segments. It is zero for three phases."""
+    phases = np.asarray(phases, dtype=float)
+    predicted = np.column_stack([np.cos(phases), np.sin(phases)]) @ np.asarray(mapping).T + offsets
+    residual = np.asarray(finals, dtype=float) - predicted
+    return float(np.sqrt(np.mean(np.sum(np.square(residual), axis=1))))
 
 
 def sidebands(mapping):

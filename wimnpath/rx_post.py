@@ -11,9 +11,13 @@ from wimnpath.measure import MeasureError
 F_RF = 433e6
 LO_PERIOD = 1 / F_RF
 COLUMNS = {"iout": "iout", "qout": "qout", "vrf": "vport", "irf": "iport", "phase": "v(phase)", "wake": "v(wake)",
-           "amp": "v(amp)", "ivdd": "ivdd", "vdd": "v(vdd)", "bw": "v(bw_sel)"}
-SKIP = 20e-9        # after a phase step, before the fit starts
-GRID = 2e-9         # baseband resampling step
+           "amp": "v(amp)", "ivdd": "ivdd", "vdd": "v(vdd)", "bw": "v(bw_sel)", "lo_en": "lo_en",
+           "ready": "v(ready)"}
+SKIP = 20e-9                # after a phase step, before the fit starts
+FIRST_FIT_DELAY = 300e-9    # after the rise of lo_en, before the first segment's fit starts
+FIRST_FIT_SPAN = 0.5        # shortest first-segment fit, in time constants
+MISFIT_LIMIT = 0.01         # rms misfit of a fitted segment, relative to the wanted amplitude
+GRID = 2e-9                 # baseband resampling step
 PHASOR_WINDOW = 40 * LO_PERIOD
 
 
@@ -30,24 +34,61 @@ def piece(time, channels, start, stop):
     return grid, [first] + [measure.resample(time, values, start, stop, GRID)[1] for values in channels[1:]]
 
 
+def first_fit_start(data, first_stop):
+    """Start of the first segment's fit, FIRST_FIT_DELAY after lo_en rises."""
+    vdd = float(np.median(data["vdd"]))
+    lo_on = measure.logic_rise(data["time"], data["lo_en"], vdd, "lo_en")
+    wake = measure.logic_rise(data["time"], data["wake"], vdd, "wake")
+    if lo_on < wake:
+        raise MeasureError(f"lo_en rises at {lo_on * 1e6:.3f} us, before wake at {wake * 1e6:.3f} us")
+    start = lo_on + FIRST_FIT_DELAY
+    if start >= first_stop:
+        raise MeasureError(f"the first segment ends at {first_stop * 1e6:.3f} us, before its fit would start "
+                           f"({FIRST_FIT_DELAY * 1e9:.0f} ns after lo_en rises at {lo_on * 1e6:.3f} us)")
+    return start
+
+
 def analyse(data):
     parts = measure.segments(data["time"], data["phase"])
-    if len({round(level, 6) for _, _, level in parts[1:]}) < 3:
-        raise MeasureError("the rx bench needs three RF phases after the first segment")
+    phases = [level for _, _, level in parts]
+    if len({round(math.remainder(phase, 2 * math.pi), 6) for phase in phases}) < 4:
+        raise MeasureError("the rx bench needs four or more distinct RF phases, so that the I/Q map is over-determined")
     time, iout, qout = baseband(data)
 
     # SETTLING FIT
-    # The first segment holds the wake-up and the charging of the DC block, so only the later ones are fitted.
-    later = [piece(time, [iout, qout], start + SKIP, stop) for start, stop, _ in parts[1:]]
-    tau, finals = measure.fit_settling(later, (5e-9, 20e-6))
+    # The first segment holds the wake-up, so its fit starts a fixed delay after lo_en.
+    _, first_stop, _ = parts[0]
+    pieces = [piece(time, [iout, qout], first_fit_start(data, first_stop), first_stop)]
+    pieces += [piece(time, [iout, qout], start + SKIP, stop) for start, stop, _ in parts[1:]]
+    tau, finals = measure.fit_settling(pieces, (5e-9, 20e-6))
+    first_span = pieces[0][0][-1] - pieces[0][0][0]
+    if first_span < FIRST_FIT_SPAN * tau:
+        raise MeasureError(f"the first segment's fit spans {first_span * 1e9:.0f} ns, less than {FIRST_FIT_SPAN:g} of "
+                           f"the time constant ({tau * 1e9:.0f} ns)")
 
     # QUADRATURE MAP
-    mapping, offsets = measure.quadrature_map([level for _, _, level in parts[1:]], finals)
+    mapping, offsets = measure.quadrature_map(phases, finals)
+    wanted, _ = measure.sidebands(mapping)
+    if wanted <= 0:
+        raise MeasureError("the wanted sideband is zero")
+
+    # SETTLING CHECK
+    # A segment that is not one settling curve with the shared time constant, such as an output that is
+    # still starting up, gives a wrong final value, so it fails the run.
+    misfit = measure.settling_misfit(pieces, tau) / wanted
+    for number, value in enumerate(misfit):
+        if value > MISFIT_LIMIT:
+            what = "first segment (is the output still starting?)" if number == 0 else f"segment {number + 1}"
+            raise MeasureError(f"the {what} departs from its settling curve by {100 * value:.2f} % rms of the "
+                               f"wanted amplitude, more than {100 * MISFIT_LIMIT:.2f} %")
+
     emf = float(np.median(data["amp"]))
     figures = {
         "gain_db": measure.channel_gain_db(mapping, emf),
         "image_rejection_db": measure.image_rejection_db(mapping),
         "bandwidth_khz": measure.bandwidth_khz(tau),
+        "map_residual_pct": 100 * measure.map_residual(phases, finals, mapping, offsets) / wanted,
+        "settling_misfit_pct": 100 * float(np.max(misfit)),
     }
 
     # INPUT MATCH
@@ -72,6 +113,14 @@ def analyse(data):
             figures["wakeup_us"] = measure.wakeup_time(time, magnitude, final, data["time"][crossing[0]], first_stop) * 1e6
         except MeasureError as error:
             print(f"note: no wake-up figure, since {error}")
+
+        # GAIN ERROR AT READY
+        ready = measure.logic_rise(data["time"], data["ready"], float(np.median(data["vdd"])), "ready")
+        if ready >= first_stop:
+            raise MeasureError(f"ready rises at {ready * 1e6:.3f} us, after the first segment ends at {first_stop * 1e6:.3f} us")
+        # Each baseband sample is the average of the four LO periods before it, so the one centred on ready is read.
+        centred = ready + 2 * LO_PERIOD
+        figures["ready_error_db"] = 20 * math.log10(float(np.interp(centred, time, magnitude)) / final)
 
     # POWER, LAST SEGMENT
     last_start, last_stop, _ = parts[-1]
