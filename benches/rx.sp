@@ -11,8 +11,9 @@ wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
 
 * SEGMENTS
 * RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up in
-* the 1 MHz mode, and its tail is fitted with the others. The later segments
-* hold two time constants at the slowest corner of each mode.
+* the 1 MHz mode, and its tail is fitted with the others. At the slowest corner
+* the later segments hold two time constants in the 1 MHz mode and one in the
+* 250 kHz mode, whose four fitted segments share one time constant.
 .param t1={bw_mode > 0.5 ? 1.2u : 1.3u}
 .param segment={bw_mode > 0.5 ? 0.45u : 0.9u}
 .param t2={t1 + segment}
