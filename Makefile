@@ -5,26 +5,26 @@ AT ?=
 
 .PHONY: all setup seq sim rx test signoff ci plots startup crossed clean
 
-all: seq
+all: seq layout
 
 include syn/Makefile.seq
 include layout/Makefile.layout
 
 # one bench at one corner, for example: make sim BENCH=stability CORNER=ss_cold AT=bw_mode=0
-sim: setup seq
+sim: setup seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 setup:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-rx: setup seq
+rx: setup seq layout
 	signoff sim $(CONFIG) rx --corner tt --samples 0
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: seq
-	signoff run $(CONFIG)
+signoff: seq layout
+	status=0; for config in signoff/wimnpath.toml signoff/wimnpath_core.toml; do signoff run $$config || status=1; done; exit $$status
 
 ci:
 	bash .ci/run
@@ -47,14 +47,16 @@ CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_hrc,ss_hot_hrc,ff_cold_lrc,ff_hot_lrc
 JOBS ?= $(shell nproc)
 LO_EDGE_MAX ?= 340p
 
-crossed: setup seq
+crossed: setup seq layout
 	mkdir -p build/crossed
 	status=0; \
 	signoff sim benches/crossed.toml stability tia_startup --corner $(CROSSED) --samples 0 -j $(JOBS) \
 		--out build/crossed/blocks > build/crossed/blocks.log 2>&1 || status=1; \
-	signoff sim benches/crossed.toml rx --corner $(CROSSED) --samples 0 -j $(JOBS) \
-		--out build/crossed/rx > build/crossed/rx.log 2>&1 || status=1; \
+	signoff sim benches/crossed_core.toml core --corner $(CROSSED) -j $(JOBS) \
+		--out build/crossed/core > build/crossed/core.log 2>&1 || status=1; \
 	signoff sim benches/crossed.toml rx --corner ss_cold --samples 0 --at bw_mode=1 --at duty=0.495,0.505 \
 		--at lo_edge=$(LO_EDGE_MAX) -j $(JOBS) --out build/crossed/rx_duty > build/crossed/rx_duty.log 2>&1 || status=1; \
+	signoff sim benches/crossed.toml rx --corner $(CROSSED) --samples 0 -j $(JOBS) \
+		--out build/crossed/rx > build/crossed/rx.log 2>&1 || status=1; \
 	grep -h "^row \|Error\|error" build/crossed/*.log; \
 	exit $$status

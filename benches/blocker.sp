@@ -1,4 +1,4 @@
-wimnpath blocker: low-IF wanted tone at -50 dBm with no blocker, then -10 dBm and -5 dBm blockers at 453 MHz
+wimnpath blocker: low-IF wanted tone at -40 dBm with no blocker, then -10 dBm and -5 dBm blockers at 453 MHz
 .include ../cells/wimn_rx.spice
 .include seq_cosim.spice
 .include receiver_setup.spice
@@ -6,7 +6,10 @@ wimnpath blocker: low-IF wanted tone at -50 dBm with no blocker, then -10 dBm an
 
 .param bw_mode=1
 .param duty=0.5
-.param emf={sqrt(8*50*1e-3*pow(10, -50/10))}
+* The wanted tone sits at -40 dBm, the level of the rx bench. At -50 dBm the
+* broadband residual under the blocker (about 2 mV rms at the outputs) was 5 %
+* of the tone and moved each channel's drop by up to 0.6 dB.
+.param emf={sqrt(8*50*1e-3*pow(10, -40/10))}
 .param emf_10dbm={sqrt(8*50*1e-3*pow(10, -10/10))}
 .param emf_5dbm={sqrt(8*50*1e-3*pow(10, -5/10))}
 

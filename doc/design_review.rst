@@ -60,8 +60,8 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
      - An I-to-Q edge skew of d widens the I pulses and narrows the Q pulses by d. 30 dB of image
        rejection allows about 23 ps in all.
      - Two identical TSPC flip-flops on a matched true and complement pair of ``clk_lo``.
-     - ``function_typical``, ``function``, ``function_mismatch``; the ss_cold run with a 48/52 % clock
-       belongs to the crossed-corner runs, which are not built yet
+     - ``function_typical``, ``function``, ``function_mismatch``; ``make crossed`` runs ss_cold at the
+       ends of the accepted duty range (49.5 and 50.5 %) with 340 ps edges
    * - R8
      - moderate
      - If power-down opened the ``iref`` diode, the host's current would charge the pin towards the
@@ -71,7 +71,7 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
    * - R9
      - moderate
      - In the 250 kHz mode ``ready`` would rise while the gain is still 1.8 to 2.9 dB short.
-     - ``bw_sel`` goes to the sequencer, and ``ready`` waits 48 cycles in that mode.
+     - ``bw_sel`` goes to the sequencer, and ``ready`` waits 44 cycles in that mode (R20).
      - Sequencer testbench, not built yet (listed in ``signoff/pending``)
    * - R10
      - moderate
@@ -217,17 +217,22 @@ short runs of single blocks outside the project, our own shortest run that confi
      - moderate
      - The ``blocker`` bench read a zero-IF step, on which the offset that the blocker brings settles,
        and took I and Q together.
-     - BLOCKER_FIX
+     - The wanted tone sits 1 MHz above the LO at -40 dBm and is read in three 1 us windows (no
+       blocker, -10 dBm, -5 dBm). Each window is fitted with the tone, its harmonics, DC and drift, and
+       the figure is the drop of the worse channel. The blocker ramps up over two periods of the
+       20 MHz beat, because a step kicked the outputs by about 90 mV.
      - ``blocker``, ``blocker_5dbm``
 
 Recorded runs
 -------------
 
-- R11, start from the high state at ss_cold. ``make startup`` runs the ``tia_startup`` deck with both
-  TIAs on the open switch quad, their inputs and outputs started at vdd (1.62 V). The output common
-  mode came back to within 20 mV of ``vcm`` (0.483 V) in 44 ns in the 1 MHz mode and 51 ns in the
-  250 kHz mode, and ended at 0.478 V in both. A copy of the TIA without the clamp stayed at 1.62 V in
-  a scratch run outside the project, which is not kept.
+- R11, start from the high state. The ``tia_startup`` deck, which CI runs at every corner, holds a
+  copy of both TIAs on the open switch quad with their inputs and outputs started at vdd. In the
+  first cut at ss_cold the output common mode came back to within 20 mV of ``vcm`` in 44 ns (1 MHz
+  mode) and 51 ns (250 kHz mode). With the start window of R18 it takes 74 ns at ss_cold, 65 ns at
+  ss_hot, 180 ns at tt and 538 ns at ff_hot in the 1 MHz mode (``tia_startup`` runs of the working
+  tree before the bandwidth was centred). A copy of the TIA without the clamp stayed at 1.62 V in a
+  scratch run outside the project, which is not kept.
 - R12 and R14, sequencer. Directed Icarus runs of the RTL in a scratch folder outside the project (not
   kept, and not a substitute for the testbench that is still to come) showed that three
   ``clk_ref`` rising edges after the fall of ``wake`` clear every output and close the gate, so the pin

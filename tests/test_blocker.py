@@ -85,9 +85,6 @@ def test_unsettled_window_fails(tmp_path):
         blocker_analyse(tmp_path, drops=NO_DROP, tau=20e-9, offset_tau=20e-9, gap=0.01e-6)
 
 
-# A listed miss in signoff/pending: with the misfit limit at 10 %, which the real run's broadband residual
-# needs, this offset still passes the check and reads as a 2.4 dB rise.
-@pytest.mark.xfail(strict=True, reason="the window misfit limit of 10 % lets a large unsettled offset through")
 def test_large_unsettled_offset_is_caught(tmp_path):
     # Offset steps of 0.3 and 0.6 V that are still settling in the read windows
     offsets = ((0.0, 0.0), (0.3, -0.3), (0.6, -0.6))

@@ -14,7 +14,7 @@ BEAT = 50e-9            # one period of the 20 MHz beat between blocker and LO
 BLOCKER_EMF = {"gain_drop_db": 0.2, "gain_drop_5dbm_db": 0.3557}    # -10 and -5 dBm available from 50 ohm
 DRIFT_ORDER = 1         # polynomial order of the offset in each read window
 HARMONICS = 4           # highest harmonic of the wanted tone in the fit
-MISFIT_LIMIT = 0.1      # rms misfit of a read window's fit, relative to the wanted tone's amplitude
+MISFIT_LIMIT = 0.02     # rms misfit of a read window's fit, relative to the wanted tone's amplitude
 CHANNELS = ("i", "q")
 
 

@@ -28,7 +28,7 @@ def rx_waveforms(folder, output):
     axes.set_xlabel("time after reset (us)")
     axes.set_ylabel("differential output (mV)")
     axes.legend(loc="lower right", fontsize=8)
-    axes.set_title(f"rx bench, {folder.name}, schematic", fontsize=9)
+    axes.set_title(f"rx bench, {folder.name}, extracted core with schematic divider, TIAs and bias", fontsize=9)
     figure.text(0.01, 0.01, f"{NOTE} the rx run {folder.name}", fontsize=6, color="0.5")
     figure.tight_layout()
     figure.savefig(output)
