@@ -248,6 +248,30 @@ Receiver
   Low-IF runs of the first cut outside the project (250 kHz IF, 4 us) had read 0.34 / 0.15 dB and
   0.27 / 0.88 dB.
 
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench, and ``rx`` in both modes, at the crossings that the
+operating range allows beyond the locked corners: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and
+1.62 V (ff_hot_lv), and passives against transistors at both temperature ends (ss with high R and C at
+-40 C and 85 C and 1.62 V, ff with low R and C at -40 C and 85 C and 1.98 V). It also runs ``rx`` at
+ss_cold with 340 ps ``clk_lo`` edges at 49.5 % and 50.5 % duty. It ran once, on commit 09ebbcc's
+circuits with the blocker bench of the commit before, outside CI.
+
+- ``core`` (drawn core, crossing of adjacent gates, at most 1.0 V): 1.152 V at ss_cold_hv, which
+  misses, and 0.692 to 0.972 V at the other five. The crossing rises with vdd, and at ss and cold the
+  0-degree pulse is the widest, because the flip-flops' pass-gate outputs (``ib``, ``qb``) lag their
+  inverting outputs. It is listed in ``signoff/pending``. ``rx`` at ss_cold_hv still gives 40.2 dB of
+  image rejection and 28.2 dB of gain.
+- ``stability``: at least 74.5 degrees (differential) and 61.3 degrees (common mode) at every
+  crossing, both modes and both temperatures.
+- ``tia_startup``: the start window runs from 113 ns (ff_hot_lrc) to 181 ns (ss_cold_hrc), which is
+  6 ns inside the 187 ns before ``lo_en``. The output common mode is within 20 mV of ``vcm`` 419 to
+  461 ns after ``wake``, and the start from the high state recovers at every crossing (82 to 471 ns).
+- ``rx`` at ss_cold with 340 ps edges: 33.4 dB of image rejection at 49.5 % and 32.4 dB at 50.5 %.
+- ``rx`` at the crossings:
+
+CROSSED_RX_TABLE
 Simulation and run time
 -----------------------
 
