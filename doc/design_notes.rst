@@ -255,8 +255,8 @@ Crossed corners
 operating range allows beyond the locked corners: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and
 1.62 V (ff_hot_lv), and passives against transistors at both temperature ends (ss with high R and C at
 -40 C and 85 C and 1.62 V, ff with low R and C at -40 C and 85 C and 1.98 V). It also runs ``rx`` at
-ss_cold with 340 ps ``clk_lo`` edges at 49.5 % and 50.5 % duty. It ran once, on commit 09ebbcc's
-circuits with the blocker bench of the commit before, outside CI.
+ss_cold with 340 ps ``clk_lo`` edges at 49.5 % and 50.5 % duty. It ran once, outside CI, on the
+circuits and the benches it runs as they stand in commit b4820ad, which later commits leave unchanged.
 
 - ``core`` (drawn core, crossing of adjacent gates, at most 1.0 V): 1.152 V at ss_cold_hv, which
   misses, and 0.692 to 0.972 V at the other five. The crossing rises with vdd, and at ss and cold the
@@ -271,7 +271,21 @@ circuits with the blocker bench of the commit before, outside CI.
 - ``rx`` at ss_cold with 340 ps edges: 33.4 dB of image rejection at 49.5 % and 32.4 dB at 50.5 %.
 - ``rx`` at the crossings:
 
-CROSSED_RX_TABLE
+  ===========  =========  =========  ========  =========  ==========  =========  ===========
+  Corner       Gain (dB)  S11 (dB)   IR (dB)   BW 1M      BW 250k     Wake-up    Ready error
+  ===========  =========  =========  ========  =========  ==========  =========  ===========
+  ss_cold_hv   28.2       -9.65      40.2      1285 kHz   318.8 kHz   0.66 us    -0.05 dB
+  ff_hot_lv    30.0       -10.23     46.7      727 kHz    183.8 kHz   1.00 us    -0.55 dB
+  ss_cold_hrc  29.5       -10.37     32.6      765 kHz    191.1 kHz   0.85 us    -0.21 dB
+  ss_hot_hrc   29.4       -9.68      36.3      722 kHz    182.7 kHz   0.92 us    -0.38 dB
+  ff_cold_lrc  29.1       -8.78      39.6      1259 kHz   315.1 kHz   0.63 us    0.06 dB
+  ff_hot_lrc   28.5       -9.86      42.5      1189 kHz   299.8 kHz   0.70 us    -0.08 dB
+  ===========  =========  =========  ========  =========  ==========  =========  ===========
+
+  Gain is the weaker channel of either mode and S11 the worse mode. Every row's limit holds at every
+  crossing. The lowest margins are S11 at ff_cold_lrc (-8.78 dB in the 250 kHz mode), image
+  rejection at ss_cold_hrc (32.6 dB) and the 1 MHz bandwidth at ss_cold_hv (1285 kHz).
+
 Simulation and run time
 -----------------------
 
@@ -314,26 +328,28 @@ a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mod
 TIA start window and the extracted core (112 transistors against 52) raised the cost per simulated
 microsecond at the same time.
 
-Run time of the benches in CI (``.ci/run`` on a clean clone of commit COMMIT, eight cores, each ngspice
-run on one thread with up to eight at once, so the wall time of a run is about its CPU time):
+Run time of the benches in CI (``.ci/run`` on a clean clone of commit 6f5d786, eight cores, each ngspice
+run on one thread with up to eight at once). Two long runs outside CI shared the machine for most of
+it, so a run's wall time is up to a quarter above its CPU time:
 
 =====================================  ===============  ==============  ============================
-Run                                    Simulated time   Time            CPU-minutes per simulated us
+Run                                    Simulated time   Wall time       Minutes per simulated us
 =====================================  ===============  ==============  ============================
-``rx`` 1 MHz mode, four corners        2.55 us          384 to 527 s    2.5 to 3.4
-``rx`` 1 MHz mode, five samples at tt  2.55 us          415 to 472 s    2.7 to 3.1
-``rx`` 250 kHz mode, four corners      4.0 us           607 to 913 s    2.5 to 3.8
-``blocker``, tt                        5.0 us           BLKTIME s       BLKRATE
-``sleep``, tt, 1.98 V, 85 C            2.0 us           782 s           6.5
-``stability``, 16 runs                 AC               12 to 24 s      
-``core`` (``wimnpath_core``), 4 runs   17.3 ns          36 s in all     
-DRC, LVS and extraction of the core                     31 s            
-faults (``stability`` at 4 corners,                     49 s            
+``rx`` 1 MHz mode, four corners        2.55 us          416 to 663 s    2.7 to 4.3
+``rx`` 1 MHz mode, five samples at tt  2.55 us          459 to 524 s    3.0 to 3.4
+``rx`` 250 kHz mode, four corners      4.0 us           753 to 1088 s   3.1 to 4.5
+``blocker``, tt                        5.0 us           1179 s          3.9
+``sleep``, tt, 1.98 V, 85 C            2.0 us           879 s           7.3
+``stability``, 16 runs                 AC               16 to 33 s
+``core`` (``wimnpath_core``), 4 runs   17.3 ns          36 s in all
+DRC, LVS and extraction of the core                     32 s
+faults (``stability`` at 4 corners,                     53 s
 LVS of the layout fault)
 =====================================  ===============  ==============  ============================
 
-The whole CI took CPUTIME CPU-minutes (user plus system, from the ``times`` line) and WALLTIME minutes of
-wall time, against the budget of 160 CPU-minutes and 30 minutes. The ``rx`` runs take 119 of them.
+The whole CI took 160.9 CPU-minutes (user plus system, from the ``times`` line) and 30.4 minutes of wall
+time, against the budget of 160 CPU-minutes and 30 minutes. The run before it, on commit b4820ad with
+the machine to itself, took 163.5 CPU-minutes and 27.2 minutes, of which the ``rx`` runs took 119.
 A looser ``reltol`` would have saved about a third, but moved the figures (see above), so the
 remaining cuts are the run count, which the locked mismatch row sets, and the device count of the
 receiver.
@@ -353,5 +369,9 @@ Bandwidth window
   315.3 kHz and 177.7 kHz in the 250 kHz mode. Every figure is in its window, but both modes sit about
   0.7 % below the geometric centres of their windows (954 and 238.5 kHz), with 1.0 % to spare at
   ff_hot in the 1 MHz mode, and the 250 kHz reading is about 1 % low (see Receiver).
-- Attempt 3 lowers ``Rf`` by a further 0.9 % (3.83 kohm), which centres both modes. Its figures are
-  those of the CI run in the run-time section.
+- Attempt 3 lowers ``Rf`` by a further 0.9 % (3.83 kohm). The CI run on commit 6f5d786 gives
+  1288.1 kHz at ss_cold and 706.8 kHz at ff_hot in the 1 MHz mode, and 316.9 kHz and 178.3 kHz in the
+  250 kHz mode, so both modes meet their windows at every corner with 0.9 to 1.9 % to spare. The
+  ff_hot figure of the 1 MHz mode did not move with ``Rf`` (707.0 kHz before), while tt and ss_cold
+  rose by 1.7 % and 1.2 %, so the spread of the 1 MHz mode grew to a ratio of 1.82 against the 1.857
+  that the window allows. A further centring would gain at most 0.9 % at each edge.

@@ -27,7 +27,7 @@ extraction.
 
 Every receiver figure below comes from the extracted mixer core (`wimn_core`, C-only extraction by
 Magic) with the divider, TIAs and bias block as schematics with estimated wire loads, made by the
-`signoff run signoff/wimnpath.toml` that `.ci/run` ran on a clean clone of commit COMMIT. The gate
+`signoff run signoff/wimnpath.toml` that `.ci/run` ran on a clean clone of commit 6f5d786. The gate
 crossing comes from `signoff run signoff/wimnpath_core.toml` in the same run. Corners are tt (1.80 V,
 27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V,
 85 C, high R and C). Every `rx` run drives `clk_lo` with 340 ps edges at 49.5 % duty. Rows not met are
@@ -46,8 +46,8 @@ listed in `signoff/pending`.
 | Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.463 uA (iref 0.000) | tt only | met |
 | Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 44.0 dB | 33.4 dB, ss_cold | met |
 | Image rejection under mismatch, 5 samples | at least 25 dB | 35.4 dB (worst sample; 35.4 to 70.8 dB) | tt only | met |
-| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | BLK10 | tt only | BLKSTATUS |
-| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | BLK5 | tt only | BLK5STATUS |
+| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.44 dB (I; Q 0.33 dB), wanted tone at -40 dBm, 1 MHz IF | tt only | met |
+| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | 0.92 dB (Q; I 0.61 dB) | tt only | stretch, met |
 | Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.911 V | 0.961 V, ss_cold | met |
 | Model agreement, noise figure (stretch) | within 1 dB, at most 7 dB | not built | | pending |
 | Sequencer testbench, reset, routing, slack | 0 | not built | | pending |
@@ -58,8 +58,8 @@ the wanted amplitude. The drawn core is DRC clean in the kit's KLayout deck and 
 matches. Its planted fault (`tests/faults/lo_label_order.patch`, the LO labels of the layout script
 in the wrong order) was caught by LVS, and the receiver's (`tests/faults/miller_cap_unit.patch`,
 Miller capacitors drawn with the wrong unit) by the differential phase-margin row, in the same run,
-which ended SIGNOFF VERDICT for the receiver and SIGNOFF PASS for the core. The CI run took CPUTIME
-CPU-minutes and WALLTIME minutes on eight cores.
+which ended SIGNOFF OPEN for the receiver and SIGNOFF PASS for the core. The CI run took 160.9
+CPU-minutes and 30.4 minutes on eight cores, which two runs outside CI shared with it.
 
 The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, the
 bandwidth attempts, the run time of each bench and the crossed-corner runs of `make crossed`. The
