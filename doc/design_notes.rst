@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met on the first cut, with its cause and fix, and the run time of
+These notes keep each design failure met, with its cause and fix, and the run time of
 the benches. Figures name the deck and corner that made them. Runs in a scratch folder outside the
 project are named by their deck only and are not part of CI.
 
@@ -242,11 +242,15 @@ Receiver
   =============================================  ===============  ===============
   ``blocker``, wanted at -50 dBm (first CI run)  1.29 / 1.04 dB   -0.16 / 1.24 dB
   ``blocker``, wanted at -40 dBm                 0.44 / 0.33 dB   0.61 / 0.92 dB
-  longer check at -40 dBm (250 kHz IF, 4 us)     LONG10           LONG5
+  longer check at -40 dBm (250 kHz IF, 4 us)     0.19 / 0.02 dB   0.65 / 0.53 dB
   =============================================  ===============  ===============
 
-  Low-IF runs of the first cut outside the project (250 kHz IF, 4 us) had read 0.34 / 0.15 dB and
-  0.27 / 0.88 dB.
+  The bench reads within 0.4 dB of the longer check, and higher at -10 dBm. In the longer check the I
+  channel's window at -5 dBm departs from tone plus offset by 3.07 %, over the 2 % limit, so the
+  post-script gives that run no figure, and its drops above were read with the limit lifted in a
+  one-off analysis of its waveforms (``blocker``, tt, ``f_if=250000``, ``read=4u``, ``gap=1u``,
+  ``t_read=2u``, on the circuits of commit 6f5d786, outside CI). Low-IF runs of the first cut outside the
+  project (250 kHz IF, 4 us) had read 0.34 / 0.15 dB and 0.27 / 0.88 dB.
 
 Crossed corners
 ---------------
