@@ -3,7 +3,7 @@ BENCH ?= rx
 CORNER ?= tt
 AT ?=
 
-.PHONY: all setup seq sim rx test signoff ci plots startup crossed clean
+.PHONY: all setup seq sim rx test signoff ci plots startup crossed blocker-sweep clean
 
 all: seq layout
 
@@ -34,6 +34,16 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# BLOCKER SWEEP
+# Gain drop against blocker level at tt, run once outside CI into
+# doc/blocker_sweep.csv and doc/blocker_sweep.png. A failed run is recorded
+# there too, and the target fails at the end.
+BLOCKER_JOBS ?= 2
+BLOCKER_OUT ?= build/blocker_sweep
+
+blocker-sweep: setup seq layout
+	python3 -m wimnpath.blocker_sweep --jobs $(BLOCKER_JOBS) --out $(BLOCKER_OUT)
 
 # start of both TIAs from sleep and from the high state at ss_cold, a run outside CI
 startup: setup

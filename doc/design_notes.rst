@@ -135,6 +135,108 @@ Sequencer
 - The first netlist converter dropped underscores, so a Yosys name such as ``_01_`` became ``01``, which
   ngspice can take as ground. The converter now keeps the name, prefixes ``n`` where it does not begin
   with a letter, and refuses names that would merge in ngspice, which ignores case.
+- The sequencer now goes through the stock OpenROAD flow on sky130hd (``syn/flow/``), and the ``sleep``
+  bench simulates its powered final netlist. The Yosys script was removed, since nothing else used it.
+  The platform's don't-use list keeps the lpflow and probe cells out, as the script did.
+- The flow puts a ``clkdlybuf4s15_1`` on every pin but ``clk_ref``, and clock-tree synthesis adds three
+  ``clkbuf_8``, so the netlist has 61 cells with devices against 44 (plus 25 tap and 172 fill cells,
+  which the converter leaves out because they hold no devices). The sleep current moved from 0.463 to
+  0.464 uA in a ``sleep`` run at its corner outside CI.
+- The flow lists the ports in alphabetical order, which would have broken the positional ``xseq``
+  line of ``wimn_rx``. The converter takes the order from ``--ports`` and refuses a list that does not
+  match.
+- ``wake`` and ``rst_n`` are false paths. Only ``wake_meta`` samples ``wake``, and every other flop
+  that either pin clears loads its cleared value again on the first edge after release.
+- The stock final report gives only the worst setup and hold over both corners, so ``syn/flow/final.tcl``
+  writes the slack at each corner. In OpenROAD 26Q2 ``report_worst_slack`` has no ``-corner`` option,
+  but ``worst_slack -corner`` does.
+- The flow's make tracks the RTL and the kit but not the configuration, constraints or hook, so a stamp
+  restarts the flow when any of them changes.
+- A first ``flow`` target cleared MAKEFLAGS to keep the top-level variables out of the flow's make.
+  ``make -n flow`` then ran the flow for real. MAKEFLAGS now passes through, since the flow uses none of
+  the top-level names.
+- The slow corner uses the ss view at 1.60 V and -40 C and the fast corner the ff view at 1.95 V and
+  -40 C, the nearest to the operating range. A timing run of the final layout on the 100 C views gave
+  more slack at both (setup 47.88 ns, hold 0.263 ns against 0.250 ns).
+- The testbench (``benches/wimn_seq_tb.sv``) compares the four outputs with its own model of the step
+  table 1 ps after every ``clk_ref`` edge and after every ``wake``, ``rst_n``, ``bw_sel`` and output
+  change (15,848 checks). As built, ``bias_en`` rises on the third ``clk_ref`` edge after ``wake``,
+  ``tia_en`` on the sixth, ``lo_en`` on the ninth and ``ready`` on the 19th (1 MHz mode) or 47th
+  (250 kHz mode), which is the step table counted from the synchronised ``wake``.
+- A ``wake`` pulse of exactly two ``clk_ref`` cycles gives ``bias_en`` one 62.5 ns pulse, which begins
+  on the first edge after ``wake`` has fallen. The testbench accepts it, because it ends within the
+  three edges that the pin table allows for the fall.
+- The reset test starts eight copies with every flop and input unknown and samples every output each
+  quarter period from the first ``rst_n`` edge (9,080 samples). Removing the reset from the state flops,
+  from ``tia_en_q`` or from the ``lo_en`` and ``ready`` flops gave 158, 80 and 106 unknown samples in
+  runs of patched copies outside the project.
+- Of the slips tried on copies of the RTL for the planted fault, dropping ``tia_en_q`` or ``step`` from
+  ``busy`` was not caught, since either gives the same behaviour, and neither was ``bias_en`` falling
+  with ``tia_en``, which the three-edge rule allows. The planted fault drops ``wake_sync`` from the
+  gate's enable, the failing case of the design review's R14, and the testbench reports 12 failures.
+
+Model
+-----
+
+The model (``wimnpath/ltv.py``) follows Wu's mixer-first analysis (Low Noise RF CMOS Circuits and
+Systems for Wireless Communications, Section 2.6.1). Wu's closed forms take the baseband impedance at
+the offset only and put an ideal switch behind a fixed resistance. Our TIA has no input capacitor, so
+its impedance at the LO harmonics is tens of ohms, and the skewed gate edges leave a gap with no switch
+on. The model therefore solves the switch currents of Wu's (2.43) and (2.44) on 127 LO sidebands
+(offset plus and minus 63 harmonics), with each switch a conductance that varies over the LO period and
+each baseband node loaded by the TIA's impedance at that sideband. Noise folds through the same solution
+(Figure 2.23): the source at every sideband, each switch as a current of 4kT g(t) whose sidebands are
+correlated, and the TIA's input noise voltage and current at the offset.
+
+The ``model`` bench makes its parameters at the corner:
+
+- the TIA's differential and common-mode input impedance and its transimpedance from 1 kHz to 20 GHz
+  (AC, with ``Cf``, ``CL``, the bias block and the 1 pF loads), in both modes, and its input common
+  mode;
+- the TIA's output noise with two noiseless source resistances (200 ohm and 20 kohm), which give its
+  input noise voltage and current (``.noise`` without KLU); the run fails if either feedback resistor
+  makes no thermal noise;
+- the conductance of each switch over one LO period, from two 20 ns transients of the extracted core
+  under the schematic divider and the real ``clk_lo`` (340 ps edges, 49.5 % duty), with the baseband
+  nodes held 20 mV either side of the TIA's input common mode in alternating signs; the difference of
+  the two runs removes the charge that the gates couple in;
+- the capacitance at ``rf_in`` (0.48 pF at tt, most of it the DC block's bottom plate), the DC block
+  (62.6 pF), the switch node (0.21 pF) and each baseband node (41 fF), from AC runs of the extracted
+  core with the switches open and with one closed;
+- the transistor gain, from a 0.85 us run of the whole receiver with every enable high from the start
+  and one 180-degree step of a zero-IF tone at -40 dBm. Each segment is fitted with one settling curve,
+  and half the step of the (I, Q) output over EMF/2 is the gain. The model is compared on the power mean
+  of its I and Q gains, which the step reads.
+
+At tt the effective switch resistance (a quarter period over the integral of g) is 33.2 ohm, against
+27 ohm at the peak of g, so the gaps and edges cost about a fifth of the conduction. The model bench at
+the four corners, outside CI on the working tree before the commit that added it, gave:
+
+==========  ============  ===============  =========  ==============  ===========
+Corner      Model gain    Transistor gain  Error      Model Zin       Model NF
+==========  ============  ===============  =========  ==============  ===========
+tt          29.53 dB      29.67 dB         -0.10 dB   50.7 - j32.7    15.3 dB
+ss_cold     26.60 dB      26.67 dB         +0.09 dB   65.6 - j37.9    13.9 dB
+ss_hot      26.61 dB      26.73 dB         -0.06 dB   73.4 - j40.0    16.2 dB
+ff_hot      31.34 dB      31.51 dB         -0.17 dB   47.0 - j30.3    16.5 dB
+==========  ============  ===============  =========  ==============  ===========
+
+- The four corners took 13.3 CPU-minutes with four runs sharing eight cores. The receiver run took
+  155 to 219 s of each and the block runs and the model 41 to 46 s.
+- With ideal switches the truncated sideband grid converges slowly, because a rectangular pulse has
+  harmonics that fall only as 1/k. The known-answer tests use 127 orders either side and hold the
+  gain within 1 % of (2 sqrt 2 / pi) R_B / (Rs + Rsw + R_B). The real pulses have edges of 50 to
+  100 ps, and 31 or 63 orders give the same gain within 0.01 dB.
+- The first runs of the figures and plots took 36 CPU-minutes for 7 minutes of wall time, because
+  numpy's BLAS started a thread per core in every solve. The package now limits BLAS to one thread.
+- The noise figure at 100 kHz is 13.9 to 16.5 dB against the 7 dB of the stretch row. At tt the TIA
+  gives 93 % of the output noise there, the source 4 % and the switches 3 %. The TIA's noise at 100 kHz
+  is mostly flicker noise of its nfet_01v8_lvt loads (``XM3C``, ``XM4C``) and its pfet_01v8_lvt input
+  pair, and the white floor above 1 MHz is 10.5 dB. No quieter TIA has been tried.
+- The noise figure counts the source noise at both sidebands of the LO (f_LO plus and minus the offset)
+  as signal, as a zero-IF receiver does, and the source at 290 K.
+- ngspice has no periodic noise analysis, so the noise figure is an estimate from the TIA's ``.noise``
+  folded by the model.
 
 Mixer core layout
 -----------------
@@ -289,6 +391,52 @@ circuits and the benches it runs as they stand in commit b4820ad, which later co
   Gain is the weaker channel of either mode and S11 the worse mode. Every row's limit holds at every
   crossing. The lowest margins are S11 at ff_cold_lrc (-8.78 dB in the 250 kHz mode), image
   rejection at ss_cold_hrc (32.6 dB) and the 1 MHz bandwidth at ss_cold_hv (1285 kHz).
+
+Blocker level sweep
+-------------------
+
+``make blocker-sweep`` sets the two blocker levels of the ``blocker`` bench (``level_a_dbm``,
+``level_b_dbm``) and runs -20/-15, -10/-5 and 0/+3 dBm at tt into ``doc/blocker_sweep.csv`` and
+``doc/blocker_sweep.png``. It ran once, outside CI, on the circuits of commit 20c371a (the run folders
+were under ``build/blksweep/runs``, which the failure messages in the table name). Each run took about
+16 CPU-minutes.
+
+- From -20 to -5 dBm the worse channel dropped 0.19, 0.09, 0.44 and 0.92 dB. The -10/-5 run gives the
+  CI figures of commit 6f5d786 exactly.
+- A run at -60 and -50 dBm, in effect with no blocker, read 0.07 to 0.10 dB, so drops below about
+  0.2 dB are within the bench's own floor.
+- The 0/+3 dBm run gave no figure, because the I channel's window at 0 dBm departs from tone plus
+  offset by 2.58 %, over the 2 % limit, and the post-script stops at the first such window. A one-off
+  analysis of its waveforms with the limit lifted read 2.53 / 2.44 dB (I / Q) at 0 dBm and
+  3.19 / 4.78 dB at +3 dBm. These are not bench figures, but they put the 1 dB point between -5 and
+  0 dBm.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project:
+
+=========================  ============  ==============================================  ========================
+Fault                      Kind          Slip                                            Caught by
+=========================  ============  ==============================================  ========================
+``miller_cap_unit``        circuit       Miller capacitors drawn with the wrong unit     ``phase_margin_dm``
+``lodiv_weak_complement``  circuit       complement output pull-down of both divider     ``core_gate_overlap``
+                                         flip-flops at half width                        (``wimnpath_core``)
+``lo_label_order``         layout        LO labels of the core in the wrong order        LVS
+``seq_gate_without_sync``  logic         second synchroniser stage left out of the       ``sequencer_bench``
+                                         clock gate's enable
+=========================  ============  ==============================================  ========================
+
+- Under ``lodiv_weak_complement`` the ``core`` bench read crossings of 1.69 V (tt), 1.57 V (ss_cold),
+  1.57 V (ss_hot) and 1.72 V (ff_hot) against 1.0 V, in runs of a patched copy outside CI. The
+  complement outputs (``ib``, ``qb``) fall late, so the pulses that they end run into the next phase.
+- The same fault moves the model, whose switch runs use the same divider and core. The ``model`` bench
+  at tt on the patched copy gave an effective switch resistance of 30.9 ohm (33.2 ohm clean), S11 of
+  -9.95 dB (-10.21 dB), a noise figure of 15.7 dB (15.3 dB) and a model gain of 29.69 dB (29.53 dB).
+  The transistor gain rose to 30.06 dB with it, so ``model_agreement`` still held (-0.31 dB): the model
+  follows the overlap, and the check that catches this slip is the gate crossing.
+- A first try at this fault cut both devices of the complement output stage to a third. The LO then
+  stopped in two slices, and the ``core`` bench gave no figure, which would not count as a catch.
 
 Simulation and run time
 -----------------------

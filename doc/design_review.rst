@@ -48,7 +48,8 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
        60 - j26 ohm and the gain falls about 1.4 dB below a model that uses Zbb at baseband only.
      - The model must evaluate Zbb at every harmonic. Rsw budgeted at 85 ohm at ss_hot, switch sized on
        the simulated S11.
-     - ``s11`` and ``conversion_gain`` at every corner; ``model_agreement`` is not built yet
+     - ``s11`` and ``conversion_gain`` at every corner; ``model_agreement`` at every corner, whose
+       model takes the TIA's impedance from 1 kHz to 20 GHz and evaluates it at 63 harmonics either side
    * - R6
      - moderate
      - Chopped blocker current near 413, 453 and 886 MHz passes through ``Cf`` into the output node,
@@ -72,7 +73,7 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
      - moderate
      - In the 250 kHz mode ``ready`` would rise while the gain is still 1.8 to 2.9 dB short.
      - ``bw_sel`` goes to the sequencer, and ``ready`` waits 44 cycles in that mode (R20).
-     - Sequencer testbench, not built yet (listed in ``signoff/pending``)
+     - ``sequencer_bench`` (both modes, exact step counts)
    * - R10
      - moderate
      - The baseband common mode reaches the DC-block capacitor through the closed switches, which adds
@@ -106,8 +107,8 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
      - A wake pulse shorter than the synchroniser closes the clock gate with a 1 left in a synchroniser
        flip-flop, so ``bias_en`` stays high or the next wake starts from a stale state.
      - Both synchroniser flip-flops are terms of the clock gate's enable.
-     - Sequencer testbench with wake pulses of one to three cycles, not built yet (listed in
-       ``signoff/pending``); the directed run below
+     - ``sequencer_bench`` (wake pulses of one to three cycles at four clock phases), and the planted
+       fault ``seq_gate_without_sync``, which drops the second stage from the gate's enable
    * - R15
      - moderate
      - The I-to-Q delay equals the high time of ``clk_lo``, so a 45 % duty clock costs about 9 degrees
@@ -166,12 +167,12 @@ short runs of single blocks outside the project, our own shortest run that confi
      - ``ready`` came 24 cycles after the synchronised ``wake`` while the gain settled only at 1.85 us.
      - ``ready`` counts set from the slowest wake-up measured after R18, with margin. ``rx`` prints
        the gain error at the ``ready`` edge in the 1 MHz mode.
-     - ``rx`` (``ready_error_db``), sequencer testbench (not built yet, listed in ``signoff/pending``)
+     - ``rx`` (``ready_error_db``), ``sequencer_bench`` (16 and 44 cycles)
    * - R21
      - moderate
      - A DC switch resistance misses the conduction that the skewed gate edges cut off.
      - The model takes the switch conductance from a transient of the extracted core.
-     - ``model_agreement``, not built yet (listed in ``signoff/pending``)
+     - ``model_agreement`` at every corner, from two runs of the core with opposite baseband steps
    * - R22
      - moderate
      - S11 at ss_hot was 0.7 dB from its limit on the schematic, and the drawn core adds capacitance at
@@ -211,8 +212,9 @@ short runs of single blocks outside the project, our own shortest run that confi
    * - R27
      - moderate
      - No bench carries the pad and ESD capacitance at ``rf_in``.
-     - The datasheet will give S11 against shunt capacitance from the model.
-     - Datasheet curve, not built yet (the model is listed in ``signoff/pending``)
+     - The datasheet gives S11 at 433 MHz against shunt capacitance at ``rf_in`` (0 to 1 pF) at tt
+       and ss_hot from the model.
+     - Datasheet curve (``doc/model_s11_shunt.png``)
    * - R28
      - moderate
      - The ``blocker`` bench read a zero-IF step, on which the offset that the blocker brings settles,
@@ -234,7 +236,7 @@ Recorded runs
   tree before the bandwidth was centred). A copy of the TIA without the clamp stayed at 1.62 V in a
   scratch run outside the project, which is not kept.
 - R12 and R14, sequencer. Directed Icarus runs of the RTL in a scratch folder outside the project (not
-  kept, and not a substitute for the testbench that is still to come) showed that three
+  kept) showed that three
   ``clk_ref`` rising edges after the fall of ``wake`` clear every output and close the gate, so the pin
   table asks for four. Wake pulses of one, two and three cycles from sleep, each at three clock phases,
   all ended asleep with the gate closed. With ``clk_ref`` stopped as ``wake`` falls, ``bias_en`` and

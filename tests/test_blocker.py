@@ -92,6 +92,55 @@ def test_large_unsettled_offset_is_caught(tmp_path):
         blocker_analyse(tmp_path, drops=NO_DROP, offsets=offsets, tau=20e-9, offset_tau=300e-9, gap=0.01e-6)
 
 
+# RECORDED LEVELS
+
+def recorded_levels(folder, levels_dbm, window_levels_dbm=None, keys=("level_a", "level_b")):
+    waves = synthetic.blocker_waves(tau=20e-9, offset_tau=20e-9)
+    emfs = [blocker_post.available_emf(level) for level in window_levels_dbm or levels_dbm]
+    waves["blocker"] = np.select([waves["blocker"] == 0.2, waves["blocker"] == 0.3557], emfs, waves["blocker"])
+    for key, level in zip(keys, levels_dbm):
+        waves[key] = np.full_like(waves["time"], level)
+    synthetic.write(folder / "blocker_wave.txt", waves, blocker_post.COLUMNS | blocker_post.LEVEL_COLUMNS)
+    return blocker_post.main(folder)
+
+
+def printed(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.strip().split("\n"))}
+
+
+@pytest.mark.parametrize("levels", [(-20, -15), (0, 3), (-10, -5)])
+def test_recorded_levels_find_their_windows(tmp_path, capsys, levels):
+    assert recorded_levels(tmp_path, levels) == 0
+    figures = printed(capsys.readouterr().out)
+    assert (figures["level_a_dbm"], figures["level_b_dbm"]) == levels
+    assert figures["gain_drop_db"] == pytest.approx(0.4, abs=0.01)
+    assert figures["gain_drop_5dbm_db"] == pytest.approx(1.6, abs=0.01)
+
+
+def test_default_levels_print_no_level(tmp_path, capsys):
+    synthetic.write(tmp_path / "blocker_wave.txt", synthetic.blocker_waves(tau=20e-9), blocker_post.COLUMNS)
+    assert blocker_post.main(tmp_path) == 0
+    assert "level_a_dbm" not in printed(capsys.readouterr().out)
+
+
+def test_levels_that_miss_the_windows_fail(tmp_path, capsys):
+    assert recorded_levels(tmp_path, (-20, -15), window_levels_dbm=(-10, -5)) == 1
+    assert "0 read windows with a blocker of 0.06325 V EMF" in capsys.readouterr().out
+
+
+def test_one_recorded_level_fails(tmp_path, capsys):
+    assert recorded_levels(tmp_path, (-20,), window_levels_dbm=(-20, -15)) == 1
+    assert "no column v(level_b)" in capsys.readouterr().out
+
+
+def test_changing_level_fails(tmp_path):
+    waves = synthetic.blocker_waves(tau=20e-9)
+    waves["level_a"] = np.where(waves["time"] > 3e-6, -5.0, -10.0)
+    waves["level_b"] = np.full_like(waves["time"], -5.0)
+    with pytest.raises(MeasureError, match="holds more than one level"):
+        blocker_post.analyse(waves)
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path, capsys):

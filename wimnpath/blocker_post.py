@@ -1,7 +1,9 @@
 """Figures of the blocker bench: the wanted gain's drop under a blocker 20 MHz away, in the worse channel."""
 
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +13,8 @@ from wimnpath.measure import MeasureError
 COLUMNS = {"iout": "iout", "qout": "qout", "blocker": "v(blocker)", "amp": "v(amp)", "fif": "v(fif)", "read": "v(read)",
            "vdd": "v(vdd)"}
 BEAT = 50e-9            # one period of the 20 MHz beat between blocker and LO
-BLOCKER_EMF = {"gain_drop_db": 0.2, "gain_drop_5dbm_db": 0.3557}    # -10 and -5 dBm available from 50 ohm
+BLOCKER_EMF = {"gain_drop_db": 0.2, "gain_drop_5dbm_db": 0.3557}    # -10 and -5 dBm, where the deck records no levels
+LEVEL_COLUMNS = {"level_a": "v(level_a)", "level_b": "v(level_b)"}  # blocker levels in dBm, in BLOCKER_EMF's order
 DRIFT_ORDER = 1         # polynomial order of the offset in each read window
 HARMONICS = 4           # highest harmonic of the wanted tone in the fit
 MISFIT_LIMIT = 0.02     # rms misfit of a read window's fit, relative to the wanted tone's amplitude
@@ -57,6 +60,25 @@ def window_for(windows, emf, what):
     return found[0]
 
 
+def available_emf(level_dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def blocker_levels(data):
+    """Blocker levels in dBm as the deck recorded them, none where it did not."""
+    if not any(key in data for key in LEVEL_COLUMNS):
+        return {}
+    levels = {}
+    for key, column in LEVEL_COLUMNS.items():
+        if key not in data:
+            raise MeasureError(f"no column {column}, where the other blocker level is recorded")
+        level = float(np.median(data[key]))
+        if np.ptp(data[key]) > 1e-9 * max(1.0, abs(level)):
+            raise MeasureError(f"column {column} holds more than one level")
+        levels[f"{key}_dbm"] = level
+    return levels
+
+
 def analyse(data):
     frequency = wanted_frequency(data)
     windows = read_windows(data, frequency)
@@ -84,12 +106,17 @@ def analyse(data):
 
     # DROPS, WORSE CHANNEL
     # The beat average scales the tone by the same factor in every window, which only the gain figure needs.
+    # At levels other than the defaults the figures keep their names, with level a in gain_drop_db.
+    levels = blocker_levels(data)
+    blocker_emfs = BLOCKER_EMF
+    if levels:
+        blocker_emfs = {name: available_emf(level) for name, level in zip(BLOCKER_EMF, levels.values())}
     reference = readings[window_for(windows, 0.0, "no blocker")]
     scale = math.sin(math.pi * frequency * BEAT) / (math.pi * frequency * BEAT)
     weaker = min(abs(amplitude) for amplitude, _, _ in reference) / scale
     figures = {"gain_db": 20 * math.log10(weaker / (emf / 2))}
-    for name, blocker_emf in BLOCKER_EMF.items():
-        loaded = readings[window_for(windows, blocker_emf, f"a blocker of {blocker_emf} V EMF")]
+    for name, blocker_emf in blocker_emfs.items():
+        loaded = readings[window_for(windows, blocker_emf, f"a blocker of {blocker_emf:.4g} V EMF")]
         drops = {channel: measure.gain_drop_db(abs(free[0]), abs(blocked[0]))
                  for channel, free, blocked in zip(CHANNELS, reference, loaded)}
         shift = max(abs(blocked[1][0] - free[1][0]) for free, blocked in zip(reference, loaded))
@@ -98,11 +125,21 @@ def analyse(data):
         figures |= {f"{stem}_{channel}_db": drop for channel, drop in drops.items()}
         figures[stem.replace("gain_drop", "offset_shift") + "_mv"] = 1e3 * shift
     figures["tone_misfit_pct"] = 100 * max(misfits)
-    return figures
+    return figures | levels
+
+
+def columns_in(folder):
+    """COLUMNS, with the level columns where the wave file names either of them."""
+    try:
+        with open(Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "blocker_wave.txt") as wave:
+            names = wave.readline().lower().split()
+    except OSError:
+        return COLUMNS
+    return COLUMNS | LEVEL_COLUMNS if set(LEVEL_COLUMNS.values()) & set(names) else COLUMNS
 
 
 def main(folder=None):
-    return measure.print_figures("blocker", "blocker_wave.txt", COLUMNS, analyse, folder)
+    return measure.print_figures("blocker", "blocker_wave.txt", columns_in(folder), analyse, folder)
 
 
 if __name__ == "__main__":
