@@ -6,10 +6,11 @@ wimnpath sleep: reception, fall of wake, the required clk_ref cycles, then sleep
 
 .param bw_mode=1
 .param duty=0.5
-* wake falls 0.2 us after lo_en, with every enable high and the LO running.
-* Falling after ready instead would add 1.1 us of LO activity to a deck that
-* also simulates the sequencer as kit cells.
-.param twake_fall=0.75u
+* wake falls 0.14 us (60 LO periods) after lo_en, with every enable high and
+* the LO running. Each 0.1 us of LO activity costs about 100 s in this deck,
+* which also simulates the sequencer as kit cells, and the run sets CI's wall
+* time.
+.param twake_fall=0.65u
 .param cycles_after_wake=4
 
 * RF SOURCE

@@ -97,7 +97,7 @@ def gain_against_offset(parameters, values, output):
 
 def s11_against_frequency(parameters_by_corner, output):
     """Model S11 from 400 to 470 MHz."""
-    frequencies = np.linspace(400e6, 470e6, 71)
+    frequencies = np.unique(np.concatenate([np.linspace(400e6, 470e6, 71), np.linspace(431e6, 435e6, 41)]))
     figure, axes = plt.subplots(figsize=(7, 3.0), dpi=100)
     for corner, parameters in parameters_by_corner.items():
         receiver = model.build(parameters, 1, orders=31)

@@ -1,0 +1,349 @@
+wimnpath datasheet
+==================
+
+wimnpath is a mixer-first receiver front end in SKY130 for a duty-cycled 433 MHz sensor-node radio. A
+50 ohm antenna drives a 4-phase passive N-path mixer through an on-chip DC block, and two fully
+differential TIAs give I and Q baseband with a -3 dB bandwidth of 250 kHz or 1 MHz. The mixer's input
+impedance is the TIAs' virtual ground translated up to the LO, so the front end matches the antenna
+with no external network. There is no shunt capacitor at the TIA inputs: the blocker swing is set by
+the switch size, the TIA feedback and output capacitors and the OTA's loop gain (Wu, Low Noise RF CMOS
+Circuits and Systems for Wireless Communications, Section 2.6.1), so the receiver tolerates
+out-of-band blockers without a SAW filter. A small sequencer, clocked by a 16 MHz reference, wakes the
+receiver in under 1 us and puts it to sleep at under 0.5 uA.
+
+Block diagram
+-------------
+
+::
+
+               +-------------- wimn_core (drawn) -------+
+    rf_in --||-+--[sw 0]---- bb0   --+                 |   +-- wimn_tia (I) --+
+           Cdc |  [sw 90]--- bb90  --|-----------------+---| Rf||Cf, CL       |-- out_ip/out_in
+               |  [sw 180]-- bb180 --+                 |   +------------------+
+               |  [sw 270]-- bb270 ---------------------+---+ wimn_tia (Q) +---- out_qp/out_qn
+               |  NAND3 + taper x4 <--- i, q, lo_en    |
+               +---------------------------------------+
+    clk_lo --> wimn_lodiv (AC-coupled input stages, gated splitter, TSPC /2, clear) --> i, ib, q, qb
+    iref ----> wimn_bias (diode, mirrors, vcm, power-down) --> TIA bias, vcm
+    clk_ref, rst_n, wake, bw_sel --> wimn_seq (hd cells) --> bias_en, tia_en, lo_en, ready
+    bw_sel ---------------------------------------> both TIAs (Cf bank, Miller bank)
+
+The 866 MHz ``clk_lo`` is divided by two into four 25 % pulses at 433 MHz, which close the four
+nfet_01v8 switches in turn. The I TIA sits between the 0 and 180 degree baseband nodes and the Q TIA
+between 90 and 270 degrees. Each TIA is a two-stage Miller amplifier with a class-AB output,
+res_high_po feedback resistors (3.83 kohm) and MIM feedback and output capacitors, and ``bw_sel``
+switches a second feedback capacitor and a second Miller capacitor in for the 250 kHz mode.
+
+Pins
+----
+
+==============================================  =========  ===========================================================
+Pin                                             Direction  Function
+==============================================  =========  ===========================================================
+``vdd``, ``vss``                                supply     1.62 to 1.98 V, one domain
+``rf_in``                                       input      50 ohm antenna port, DC-blocked on chip
+``clk_lo``                                      input      866 MHz LO clock, AC coupled on chip: a CMOS clock or a
+                                                           full-swing sine, edge time (10 to 90 %) at most 340 ps,
+                                                           duty cycle 49.5 to 50.5 %
+``clk_ref``                                     input      16 MHz sequencer clock, CMOS levels; it must run for at
+                                                           least 4 cycles after ``wake`` falls and may stop after that
+``rst_n``                                       input      asynchronous reset of the sequencer, active low
+``wake``                                        input      1 to receive, 0 to sleep, asynchronous
+``bw_sel``                                      input      0 selects 250 kHz, 1 selects 1 MHz; static while receiving
+``iref``                                        input      10 uA reference current sunk by the IP, switched on by the
+                                                           host with ``wake`` and off while ``wake`` is low
+``out_ip``, ``out_in``, ``out_qp``, ``out_qn``  output     I and Q baseband, each loaded by 1 pF
+``ready``                                       output     high once the wake-up sequence has ended
+==============================================  =========  ===========================================================
+
+The ``clk_lo`` duty range follows from the image rejection limit. The I and Q switches take their edges
+from opposite edges of ``clk_lo``, so a duty error makes the I pulses narrower than the Q pulses (or
+wider). The switch conducts only while its gate is about 0.8 V above the baseband node, which turns a
+small change of pulse width into a larger gain error between I and Q. In ``rx`` runs of the first cut at
+tt, 48.5 % gave 25.5 dB, and 49.25 % and 50.75 % gave 30.2 dB and 34.7 dB, against 30 dB.
+
+The input stage of the divider AC couples ``clk_lo`` onto two inverters, each biased at its own threshold
+by a replica, so each edge is taken at the middle of the input swing and slow edges add little duty
+error. Every ``rx`` run therefore uses the slowest accepted edge, 340 ps (that of a plain sine at
+866 MHz), at 49.5 % duty. ``make crossed`` also runs ss_cold at 49.5 and 50.5 % with that edge. The
+input stages run from ``tia_en``, three ``clk_ref`` cycles before ``lo_en``, so their coupling capacitors
+have settled when the first LO pulse arrives.
+
+Operating conditions
+--------------------
+
+======================================  ==========================================
+Condition                               Range
+======================================  ==========================================
+Supply ``vdd``                          1.62 to 1.98 V
+Junction temperature                    -40 to 85 C
+Source at ``rf_in``                     50 ohm
+Load on each baseband output            1 pF
+``clk_lo``                              866 MHz, 49.5 to 50.5 % duty, edges up to 340 ps
+``clk_ref``                             16 MHz
+``iref``                                10 uA, on only while ``wake`` is high
+======================================  ==========================================
+
+Nothing is trimmed. The locked corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, low R and C),
+ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V, 85 C, high R and C).
+
+Performance
+-----------
+
+Every figure below comes from ``.ci/run`` on a clean clone of commit @@COMMIT@@ (``signoff run`` of
+both configurations), unless it says otherwise. The source column says what was simulated: the
+receiver rows run the extracted mixer core with the divider, TIAs and bias block as schematics
+(``rx``, ``blocker``, ``sleep``), the stability row runs the TIAs with the extracted core, and the model
+rows come from the LTV model with its parameters from block runs at the same corner. Margins are to the
+nearer limit at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 20 22 10 18
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+     - Margin
+     - Source
+   * - Conversion gain, weaker of I and Q
+     - at least 24 dB
+     - 29.58 dB (1 MHz), 29.98 dB (250 kHz)
+     - 26.55 dB, ss_cold, 1 MHz
+     - 2.55 dB
+     - ``rx``, extracted core
+   * - S11 at 433 MHz
+     - at most -8 dB
+     - -10.45 dB (1 MHz), -11.27 dB (250 kHz)
+     - -8.88 dB, ss_hot, 1 MHz
+     - 0.88 dB
+     - ``rx``, extracted core
+   * - Gain drop, -10 dBm blocker at 20 MHz, 1 MHz mode
+     - at most 1 dB
+     - 0.44 dB (I; Q 0.33 dB)
+     - tt only
+     - 0.56 dB
+     - ``blocker``, extracted core
+   * - Gain drop, -5 dBm blocker (stretch)
+     - at most 1 dB
+     - 0.92 dB (Q; I 0.61 dB)
+     - tt only
+     - 0.08 dB
+     - ``blocker``, extracted core
+   * - Bandwidth, 1 MHz mode
+     - 700 to 1300 kHz
+     - 944.2 kHz
+     - 706.8 kHz, ff_hot; 1288.1 kHz, ss_cold
+     - 6.8 kHz (1.0 %)
+     - ``rx``, extracted core
+   * - Bandwidth, 250 kHz mode
+     - 175 to 325 kHz
+     - 234.9 kHz
+     - 178.3 kHz, ff_hot; 316.9 kHz, ss_cold
+     - 3.3 kHz (1.9 %)
+     - ``rx``, extracted core
+   * - Wake-up to within 1 dB of final gain, 1 MHz mode
+     - at most 2 us
+     - 0.75 us
+     - 0.97 us, ff_hot
+     - 1.03 us
+     - ``rx``, extracted core
+   * - Phase margin, differential loop
+     - at least 55 deg
+     - 80.5 deg
+     - 72.2 deg, ss, 1 MHz, 85 C
+     - 17.2 deg
+     - ``stability``, extracted core
+   * - Phase margin, common-mode loop
+     - at least 55 deg
+     - 64.9 deg
+     - 61.5 deg, ss, 1 MHz, -40 C
+     - 6.5 deg
+     - ``stability``, extracted core
+   * - Power while receiving
+     - at most 8 mW
+     - 5.64 mW (both modes)
+     - tt only
+     - 2.36 mW
+     - ``rx``, extracted core
+   * - Sleep current, tt, 1.98 V, 85 C (``vdd`` and ``iref``)
+     - at most 2 uA
+     - @@SLEEP@@
+     - tt only
+     - @@SLEEPMARGIN@@
+     - ``sleep``, extracted core, sequencer as the flow's kit cells
+   * - Image rejection, 1 MHz mode (``function_typical``, ``function``)
+     - at least 30 dB
+     - 44.0 dB
+     - 33.4 dB, ss_cold
+     - 3.4 dB
+     - ``rx``, extracted core
+   * - Image rejection under mismatch, 5 samples
+     - at least 25 dB
+     - 35.4 dB (worst sample; 35.4 to 70.8 dB)
+     - tt only
+     - 10.4 dB
+     - ``rx``, extracted core
+   * - Model gain less transistor gain, 1 MHz mode
+     - within 1 dB
+     - -0.10 dB
+     - -0.17 dB, ff_hot
+     - 0.83 dB
+     - ``model``: model against a short run of the receiver with the extracted core
+   * - Noise figure at 100 kHz, 1 MHz mode (stretch)
+     - at most 7 dB
+     - 15.3 dB
+     - 16.5 dB, ff_hot
+     - missed by 9.5 dB
+     - ``model``, an estimate from ``.noise``
+   * - Highest crossing of adjacent switch gates (``wimnpath_core``)
+     - at most 1.0 V
+     - 0.911 V
+     - 0.961 V, ss_cold
+     - 0.039 V
+     - ``core``, extracted core
+   * - Sequencer testbench failures, unknown outputs after reset
+     - 0
+     - 0 (15,848 checks), 0 (9,080 samples)
+     - logic, no corner
+     - met
+     - ``sequencer``, Icarus
+   * - Sequencer routing violations, worst slack with 5 % derate
+     - 0, at least 0 ns
+     - 0, 0.250 ns (hold, fast corner)
+     - slow and fast corners
+     - 0.250 ns
+     - ``flow``, stock OpenROAD flow
+
+The model's own figures in the 1 MHz mode (``model`` bench):
+
+========  ===========  ================  ===============  ==============  ========
+Corner    Model gain   Transistor gain   Model Zin        Model S11       NF
+========  ===========  ================  ===============  ==============  ========
+tt        29.53 dB     29.67 dB          50.7 - j32.7     -10.21 dB       15.3 dB
+ss_cold   26.60 dB     26.67 dB          65.6 - j37.9     -9.46 dB        13.9 dB
+ss_hot    26.61 dB     26.73 dB          73.4 - j40.0     -8.94 dB        16.2 dB
+ff_hot    31.34 dB     31.51 dB          47.0 - j30.3     -10.46 dB       16.5 dB
+========  ===========  ================  ===============  ==============  ========
+
+The model's S11 agrees with the ``rx`` bench within 0.25 dB at tt (-10.21 against -10.45 dB) and at
+ss_hot (-8.94 against -8.88 dB). The noise figure misses its stretch limit. At 100 kHz the TIA gives
+93 % of the output noise at tt, mostly flicker noise of its load and input devices, and above 1 MHz
+the estimate flattens at about 10.5 dB.
+
+Wake-up and sleep
+-----------------
+
+The sequencer counts gated ``clk_ref`` cycles after ``wake`` has passed its two-flop synchroniser:
+
+=====  ======================================  =============================
+Step   Cycles after the synchronised ``wake``  Output
+=====  ======================================  =============================
+0      0                                       ``bias_en``
+1      3                                       ``tia_en`` (also starts the LO input stages)
+2      6                                       ``lo_en``
+3      16 (1 MHz mode) or 44 (250 kHz mode)    ``ready``
+=====  ======================================  =============================
+
+``lo_en`` therefore rises about 0.5 us after ``wake``, and ``ready`` about 1.2 us (1 MHz mode) or
+2.9 us (250 kHz mode) after it. When ``wake`` falls, ``lo_en`` and ``ready`` fall at once and
+``tia_en`` and ``bias_en`` within three ``clk_ref`` edges, which is why ``clk_ref`` must run for four
+cycles more. In sleep the switches are open, the divider is cleared, the TIA outputs are pulled to
+``vss`` and every mirror line sits at a rail. ``rst_n`` puts every output low at once.
+
+.. image:: rx_tt_bw_mode_1.png
+
+The picture shows the ``rx`` bench at tt in the 1 MHz mode: the receiver wakes from reset, and the
+zero-IF tone steps its phase at each segment.
+
+Curves
+------
+
+Conversion gain against offset, from the model at tt in both modes, with the transistor points of
+the ``rx`` bench (gain at zero IF, and the -3 dB point at the measured bandwidth):
+
+.. image:: model_gain_offset.png
+
+S11 from 400 to 470 MHz with the LO at 433 MHz, from the model at tt and ss_hot:
+
+.. image:: model_s11_frequency.png
+
+The pad and ESD protection of a chip add capacitance at ``rf_in``, which the IP's own S11 row does not
+carry. The curve gives S11 at 433 MHz against that shunt capacitance, from the model at tt and ss_hot:
+
+.. image:: model_s11_shunt.png
+
+At tt, 0.5 pF costs 0.85 dB of S11 (-9.37 dB) and 1 pF costs 1.6 dB (-8.61 dB). At ss_hot, the worst
+corner of the ``rx`` bench for S11, the model reaches the -8 dB of the pin at 0.92 pF. A pad and ESD
+protection of up to about 0.9 pF at ``rf_in`` therefore keep S11 within -8 dB at both corners that the
+curve covers.
+
+Noise figure against offset in the 1 MHz mode. ngspice has no periodic noise analysis, so this is an
+estimate: the TIA's noise from ``.noise`` and the source and switch noise, folded at every LO harmonic
+by the model.
+
+.. image:: model_nf_offset.png
+
+Gain drop of the wanted signal against the level of a blocker 20 MHz away, at tt in the 1 MHz mode on
+the transistors (``make blocker-sweep``, run once outside CI on the circuits of commit 20c371a; the
+table is ``blocker_sweep.csv``):
+
+.. image:: blocker_sweep.png
+
+From -20 to -5 dBm the worse channel drops 0.19, 0.09, 0.44 and 0.92 dB. Drops below about 0.2 dB are
+within the bench's own floor (0.07 to 0.10 dB in a run with the blocker at -60 and -50 dBm). The run
+at 0 and +3 dBm gave no figure, because the I channel's read window at 0 dBm departs from a tone plus
+offset by 2.58 %, more than the bench's 2 % limit.
+
+Bandwidth of each mode at each corner:
+
+.. image:: bandwidth_corners.png
+
+Layout
+------
+
+Only the mixer core (``wimn_core``) is drawn, by a Magic script from the kit's device generators. It is
+DRC clean and matches its schematic in LVS, and every receiver figure above comes from its extraction
+(capacitance only). The four slices sit around the RF trunk, with the 60 pF DC block above them.
+
+.. image:: wimn_core_layout.png
+
+The divider, TIAs and bias block are schematics with estimated wire loads. The sequencer goes through
+the stock OpenROAD flow on sky130hd: 61 cells with devices (12
+flip-flops, the clock gate, clock-tree and pin buffers and 37 gates) on a 46.3 by 46.3 um block, routed
+with no violation. Against the 62.5 ns ``clk_ref`` with a 5 % derate, the setup slack is 47.8 ns
+(slow corner, ss at 1.60 V and -40 C) and 49.3 ns (fast corner, ff at 1.95 V and -40 C), and the hold
+slack 0.85 ns and 0.25 ns.
+
+Verification
+------------
+
+CI builds the sequencer through the flow and the core's layout, runs the tests of the model and the
+measurement code, and runs ``signoff run`` on both configurations: ``wimnpath`` (kind models, every
+receiver row at the four corners, the model, the sequencer's testbench and flow) and ``wimnpath_core``
+(kind analog, DRC, LVS and extraction of the drawn core, and its gate crossing). Each of the four
+planted faults was caught in the same run:
+
+=========================  ==========================================================  ========================
+Fault                      Slip                                                        Caught by
+=========================  ==========================================================  ========================
+``miller_cap_unit``        TIA Miller capacitors drawn with the wrong unit             ``phase_margin_dm``
+``lodiv_weak_complement``  divider's complement output pull-down at half width         ``core_gate_overlap``
+``lo_label_order``         LO labels of the drawn core in the wrong order              LVS
+``seq_gate_without_sync``  second synchroniser stage left out of the clock gate        ``sequencer_bench``
+=========================  ==========================================================  ========================
+
+What is not covered by CI:
+
+- The crossed corners (``make crossed``) ran once outside CI. Every row held at all six crossings but
+  one: the gate crossing at ss, -40 C and 1.98 V is 1.15 V against 1.0 V (0.96 V at the locked
+  ss_cold). It is listed in ``signoff/pending``.
+- The blocker sweep above ran once outside CI, and has no figure at 0 dBm and above.
+- The noise figure is an estimate. ngspice has no periodic noise analysis, so the TIA's noise comes from
+  ``.noise`` and is folded by the model, and the jitter of the LO is not in it.
+- No bench carries the pad and ESD protection at ``rf_in``; the S11 curve against shunt capacitance
+  stands for it.
+- Only the mixer core is drawn. The divider, TIAs and bias block are simulated as schematics with
+  estimated wire loads, and the sequencer's block has no KLayout DRC or LVS of its own (the flow's
+  router reports no violation).

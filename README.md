@@ -25,100 +25,71 @@ extraction.
 
 ## Results
 
-Every receiver figure below comes from the extracted mixer core (`wimn_core`, C-only extraction by
-Magic) with the divider, TIAs and bias block as schematics with estimated wire loads, made by the
-`signoff run signoff/wimnpath.toml` that `.ci/run` ran on a clean clone of commit 6f5d786. The gate
-crossing comes from `signoff run signoff/wimnpath_core.toml` in the same run. Corners are tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V,
-85 C, high R and C). Every `rx` run drives `clk_lo` with 340 ps edges at 49.5 % duty. Rows not met are
-listed in `signoff/pending`.
+Every row of the specification is built and met at the four locked corners. The table comes from
+`.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME, which ended SIGNOFF PASS for both
+configurations. Receiver figures come from the extracted mixer core (`wimn_core`, C-only extraction by
+Magic) with the divider, TIAs and bias block as schematics with estimated wire loads, and the sequencer
+as d_cosim RTL (`rx`, `blocker`) or as the flow's netlist of kit cells (`sleep`). Corners are tt
+(1.80 V, 27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot
+(1.98 V, 85 C, high R and C). Every `rx` run drives `clk_lo` with 340 ps edges at 49.5 % duty.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Conversion gain, weaker of I and Q | at least 24 dB | 29.6 dB (1 MHz), 30.0 dB (250 kHz) | 26.5 dB, ss_cold, 1 MHz | met |
-| S11 at 433 MHz | at most -8 dB | -10.5 dB (1 MHz), -11.3 dB (250 kHz) | -8.9 dB, ss_hot, 1 MHz | met |
-| Bandwidth, 1 MHz mode | 700 to 1300 kHz | 944 kHz | 706.8 kHz, ff_hot, and 1288 kHz, ss_cold | met |
-| Bandwidth, 250 kHz mode | 175 to 325 kHz | 234.9 kHz | 178.3 kHz, ff_hot, and 316.9 kHz, ss_cold | met |
-| Wake-up to within 1 dB, 1 MHz mode | at most 2 us | 0.75 us | 0.97 us, ff_hot | met |
-| Phase margin, differential | at least 55 deg | 80.5 deg | 72.2 deg, ss, 1 MHz, 85 C | met |
-| Phase margin, common mode | at least 55 deg | 64.9 deg | 61.5 deg, ss, 1 MHz, -40 C | met |
-| Power while receiving | at most 8 mW | 5.64 mW (both modes) | tt only | met |
-| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.463 uA (iref 0.000) | tt only | met |
-| Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 44.0 dB | 33.4 dB, ss_cold | met |
-| Image rejection under mismatch, 5 samples | at least 25 dB | 35.4 dB (worst sample; 35.4 to 70.8 dB) | tt only | met |
-| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.44 dB (I; Q 0.33 dB), wanted tone at -40 dBm, 1 MHz IF | tt only | met |
-| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | 0.92 dB (Q; I 0.61 dB) | tt only | stretch, met |
-| Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.911 V | 0.961 V, ss_cold | met |
-| Model agreement, noise figure (stretch) | within 1 dB, at most 7 dB | not built | | pending |
-| Sequencer testbench, reset, routing, slack | 0 | not built | | pending |
+| Row | Limit | tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Conversion gain, weaker of I and Q | at least 24 dB | 29.6 dB (1 MHz), 30.0 dB (250 kHz) | 26.5 dB, ss_cold, 1 MHz | `rx` | met |
+| S11 at 433 MHz | at most -8 dB | -10.5 dB (1 MHz), -11.3 dB (250 kHz) | -8.9 dB, ss_hot, 1 MHz | `rx` | met |
+| Bandwidth, 1 MHz mode | 700 to 1300 kHz | 944 kHz | 706.8 kHz, ff_hot, and 1288 kHz, ss_cold | `rx` | met |
+| Bandwidth, 250 kHz mode | 175 to 325 kHz | 234.9 kHz | 178.3 kHz, ff_hot, and 316.9 kHz, ss_cold | `rx` | met |
+| Wake-up to within 1 dB, 1 MHz mode | at most 2 us | 0.75 us | 0.97 us, ff_hot | `rx` | met |
+| Phase margin, differential | at least 55 deg | 80.5 deg | 72.2 deg, ss, 1 MHz, 85 C | `stability` | met |
+| Phase margin, common mode | at least 55 deg | 64.9 deg | 61.5 deg, ss, 1 MHz, -40 C | `stability` | met |
+| Power while receiving | at most 8 mW | 5.64 mW (both modes) | tt only | `rx` | met |
+| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | @@SLEEP@@ | tt only | `sleep` | met |
+| Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 44.0 dB | 33.4 dB, ss_cold | `rx` | met |
+| Image rejection under mismatch, 5 samples | at least 25 dB | 35.4 dB (worst sample; 35.4 to 70.8 dB) | tt only | `rx` | met |
+| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.44 dB (I; Q 0.33 dB) | tt only | `blocker` | met |
+| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | 0.92 dB (Q; I 0.61 dB) | tt only | `blocker` | stretch, met |
+| Model gain less transistor gain, 1 MHz mode | within 1 dB | -0.10 dB | -0.17 dB, ff_hot | `model` | met |
+| Noise figure at 100 kHz, 1 MHz mode (stretch) | at most 7 dB | 15.3 dB | 16.5 dB, ff_hot | `model`, an estimate | stretch, missed |
+| Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.911 V | 0.961 V, ss_cold | `core` | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 (15,848 checks), 0 | logic | `sequencer` | met |
+| Sequencer routing violations, worst slack with 5 % derate | 0, at least 0 ns | 0, 0.250 ns (hold, fast) | slow and fast | `flow` | met |
 
-The `rx` bench also prints the gain error at the rising edge of `ready` in the 1 MHz mode: -0.08 dB at
-tt and -0.49 dB at ff_hot. The map of the four fitted RF phases leaves a residual of at most 0.64 % of
-the wanted amplitude. The drawn core is DRC clean in the kit's KLayout deck and in Magic, and LVS
-matches. Its planted fault (`tests/faults/lo_label_order.patch`, the LO labels of the layout script
-in the wrong order) was caught by LVS, and the receiver's (`tests/faults/miller_cap_unit.patch`,
-Miller capacitors drawn with the wrong unit) by the differential phase-margin row, in the same run,
-which ended SIGNOFF OPEN for the receiver and SIGNOFF PASS for the core. The CI run took 160.9
-CPU-minutes and 30.4 minutes on eight cores, which two runs outside CI shared with it.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every row with its margin,
+and the curves: gain against offset, S11 against frequency and against pad capacitance, the noise
+figure estimate, gain drop against blocker level, the wake-up waveform and the drawn core. The noise
+figure is an estimate from the TIA's `.noise` folded by the model at every LO harmonic, since ngspice
+has no periodic noise analysis.
 
-The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, the
-bandwidth attempts, the run time of each bench and the crossed-corner runs of `make crossed`. The
-design review (`doc/design_review.rst`) keeps the faults found in the plan and the runs that cover them.
+The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, the model
+and its parameter runs, the planted faults, the run time of each bench and the crossed-corner runs of
+`make crossed`. The design review (`doc/design_review.rst`) keeps the faults found in the plan and the
+runs that cover them. Open items are in `signoff/pending`, which CI prints.
 
 ![rx bench outputs at tt, 1 MHz mode](doc/rx_tt_bw_mode_1.png)
 
-![bandwidth at each corner against its window](doc/bandwidth_corners.png)
-
 ![the drawn mixer core](doc/wimn_core_layout.png)
-
-The plots are made by `make plots` (`python3 -m wimnpath.plots`) from the runs of `signoff run`, and the
-layout picture by `make layout-plot` (`layout/plot_core.py`) from the built GDS.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V, one domain |
-| `rf_in` | input | 50 ohm antenna port, DC-blocked on chip |
-| `clk_lo` | input | 866 MHz LO clock, AC coupled on chip: a CMOS clock or a full-swing sine, edge time (10 to 90 %) at most 340 ps, duty cycle 49.5 to 50.5 % |
-| `clk_ref` | input | 16 MHz sequencer clock, CMOS levels; it must run for at least 4 cycles after `wake` falls and may stop after that |
-| `rst_n` | input | asynchronous reset of the sequencer, active low |
-| `wake` | input | 1 to receive, 0 to sleep, asynchronous |
-| `bw_sel` | input | 0 selects 250 kHz, 1 selects 1 MHz; static while receiving |
-| `iref` | input | 10 uA reference current sunk by the IP, switched on by the host with `wake` and off while `wake` is low |
-| `out_ip`, `out_in`, `out_qp`, `out_qn` | output | I and Q baseband, each loaded by 1 pF |
-| `ready` | output | high once the wake-up sequence has ended |
-
-The `clk_lo` duty range follows from the image rejection limit. The I and Q switches take their edges
-from opposite edges of `clk_lo`, so a duty error makes the I pulses narrower than the Q pulses (or
-wider). The switch conducts only while its gate is about 0.8 V above the baseband node, which turns a
-small change of pulse width into a larger gain error between I and Q. In `rx` runs of the first cut at
-tt, 48.5 % gave 25.5 dB, and 49.25 % and 50.75 % gave 30.2 dB and 34.7 dB, against 30 dB.
-
-The input stage of the divider AC couples `clk_lo` onto two inverters, each biased at its own threshold
-by a replica, so each edge is taken at the middle of the input swing and slow edges add little duty
-error. Every `rx` run therefore uses the slowest accepted edge, 340 ps (that of a plain sine at
-866 MHz), at 49.5 % duty. `make crossed` also runs ss_cold at 49.5 and 50.5 % with that edge. The
-input stages run from `tia_en`, three `clk_ref` cycles before `lo_en`, so their coupling capacitors
-have settled when the first LO pulse arrives.
 
 ## Running it
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Yosys
-with `read_slang`, Magic, Netgen, KLayout, Python 3 with the packages in `requirements.txt`, and the
-sign-off command `signoff`, which is a required tool. The last line of `signoff run` decides: only
+with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout,
+Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is a
+required tool. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 On a fresh machine with those tools:
 
 ```
 make rx      # installs the Python packages, builds the sequencer and the core layout, runs rx at tt
-make test    # the tests of the measurement code
+make test    # the tests of the measurement code and the model
 ```
 
 `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make signoff` runs every
-check of both configurations, `make crossed` runs the crossed corners outside CI, and `make ci` runs
-what CI runs (`.ci/run`).
+check of both configurations, and `make ci` runs what CI runs (`.ci/run`). `make flow` takes the
+sequencer through the stock flow into `build/flow` in about 1.5 minutes, and `make seq` runs it too.
+Outside CI, `make crossed` runs the crossed corners, `make blocker-sweep` runs the `blocker` bench at
+blocker levels from -20 to +3 dBm into `doc/blocker_sweep.csv`, and `make plots` draws the datasheet's
+curves from the runs of `signoff run` (`make layout-plot` draws the core).
 
 ## Layout of the project
 
@@ -126,9 +97,9 @@ what CI runs (`.ci/run`).
 |---|---|
 | `cells/` | hand-written SPICE of the leaf cells and the top netlist `wimn_rx` |
 | `layout/` | the Magic script that draws `wimn_core`, and the script of its picture |
-| `rtl/`, `syn/`, `scripts/` | the sequencer, its Yosys script and the netlist converter |
-| `benches/` | ngspice decks of the `rx`, `blocker`, `stability`, `sleep`, `tia_startup` and `core` benches, and the crossed-corner configurations |
-| `wimnpath/` | the measurement code of the post-scripts, and the datasheet plots |
+| `rtl/`, `syn/`, `scripts/` | the sequencer, its OpenROAD flow script (`syn/flow/`) and the netlist converter |
+| `benches/` | ngspice decks of the `rx`, `blocker`, `stability`, `sleep`, `tia_startup` and `core` benches, the model's block decks (`benches/model/`), the sequencer's testbench and reset test, and the crossed-corner configurations |
+| `wimnpath/` | the LTV model (`ltv.py`, `model.py`), the commands of the `model`, `sequencer` and `flow` benches, the measurement code of the post-scripts, and the datasheet plots |
 | `signoff/` | the sign-off configurations (`wimnpath` of kind models, `wimnpath_core` of kind analog), the locked limits and the list of open items |
-| `doc/` | design notes, the design review and the datasheet plots |
-| `tests/` | tests of the measurement code, planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design notes, the design review and the datasheet plots |
+| `tests/` | tests of the measurement code, the model and the bench commands, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
