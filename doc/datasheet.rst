@@ -9,7 +9,8 @@ with no external network. There is no shunt capacitor at the TIA inputs: the blo
 the switch size, the TIA feedback and output capacitors and the OTA's loop gain (Wu, Low Noise RF CMOS
 Circuits and Systems for Wireless Communications, Section 2.6.1), so the receiver tolerates
 out-of-band blockers without a SAW filter. A small sequencer, clocked by a 16 MHz reference, wakes the
-receiver in under 1 us and puts it to sleep at under 0.5 uA.
+receiver to within 1 dB of its gain in under 1 us in the 1 MHz mode, and the receiver sleeps at under
+0.5 uA.
 
 Block diagram
 -------------
@@ -90,7 +91,7 @@ ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V, 85 C, high R and C).
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit @@COMMIT@@ (``signoff run`` of
+Every figure below comes from ``.ci/run`` on a clean clone of commit f3b2744 (``signoff run`` of
 both configurations), unless it says otherwise. The source column says what was simulated: the
 receiver rows run the extracted mixer core with the divider, TIAs and bias block as schematics
 (``rx``, ``blocker``, ``sleep``), the stability row runs the TIAs with the extracted core, and the model
@@ -169,9 +170,9 @@ nearer limit at the worst corner.
      - ``rx``, extracted core
    * - Sleep current, tt, 1.98 V, 85 C (``vdd`` and ``iref``)
      - at most 2 uA
-     - @@SLEEP@@
+     - 0.461 uA (``iref`` under 1 pA)
      - tt only
-     - @@SLEEPMARGIN@@
+     - 1.54 uA
      - ``sleep``, extracted core, sequencer as the flow's kit cells
    * - Image rejection, 1 MHz mode (``function_typical``, ``function``)
      - at least 30 dB
@@ -310,9 +311,8 @@ DRC clean and matches its schematic in LVS, and every receiver figure above come
 .. image:: wimn_core_layout.png
 
 The divider, TIAs and bias block are schematics with estimated wire loads. The sequencer goes through
-the stock OpenROAD flow on sky130hd: 61 cells with devices (12
-flip-flops, the clock gate, clock-tree and pin buffers and 37 gates) on a 46.3 by 46.3 um block, routed
-with no violation. Against the 62.5 ns ``clk_ref`` with a 5 % derate, the setup slack is 47.8 ns
+the stock OpenROAD flow on sky130hd: 61 cells with devices (12 flip-flops, the clock gate, clock-tree
+and pin buffers and 37 gates) on a 46.3 by 46.3 um block, routed with no violation. Against the 62.5 ns ``clk_ref`` with a 5 % derate, the setup slack is 47.8 ns
 (slow corner, ss at 1.60 V and -40 C) and 49.3 ns (fast corner, ff at 1.95 V and -40 C), and the hold
 slack 0.85 ns and 0.25 ns.
 

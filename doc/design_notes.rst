@@ -210,7 +210,8 @@ The ``model`` bench makes its parameters at the corner:
 
 At tt the effective switch resistance (a quarter period over the integral of g) is 33.2 ohm, against
 27 ohm at the peak of g, so the gaps and edges cost about a fifth of the conduction. The model bench at
-the four corners, outside CI on the working tree before the commit that added it, gave:
+the four corners gave the figures below, first outside CI on the working tree and then, the same to
+every digit printed, in CI on commits 49814ec and f3b2744:
 
 ==========  ============  ===============  =========  ==============  ===========
 Corner      Model gain    Transistor gain  Error      Model Zin       Model NF
@@ -480,31 +481,50 @@ a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mod
 TIA start window and the extracted core (112 transistors against 52) raised the cost per simulated
 microsecond at the same time.
 
-Run time of the benches in CI (``.ci/run`` on a clean clone of commit 6f5d786, eight cores, each ngspice
-run on one thread with up to eight at once). Two long runs outside CI shared the machine for most of
-it, so a run's wall time is up to a quarter above its CPU time:
+Run time of the benches in CI (``.ci/run`` on a clean clone of commit f3b2744 with an empty HOME, eight
+cores, each ngspice run on one thread with up to eight at once, nothing else on the machine):
 
 =====================================  ===============  ==============  ============================
 Run                                    Simulated time   Wall time       Minutes per simulated us
 =====================================  ===============  ==============  ============================
-``rx`` 1 MHz mode, four corners        2.55 us          416 to 663 s    2.7 to 4.3
-``rx`` 1 MHz mode, five samples at tt  2.55 us          459 to 524 s    3.0 to 3.4
-``rx`` 250 kHz mode, four corners      4.0 us           753 to 1088 s   3.1 to 4.5
-``blocker``, tt                        5.0 us           1179 s          3.9
-``sleep``, tt, 1.98 V, 85 C            2.0 us           879 s           7.3
-``stability``, 16 runs                 AC               16 to 33 s
-``core`` (``wimnpath_core``), 4 runs   17.3 ns          36 s in all
-DRC, LVS and extraction of the core                     32 s
-faults (``stability`` at 4 corners,                     53 s
-LVS of the layout fault)
+``rx`` 1 MHz mode, four corners        2.55 us          372 to 538 s    2.4 to 3.5
+``rx`` 1 MHz mode, five samples at tt  2.55 us          470 to 500 s    3.1 to 3.3
+``rx`` 250 kHz mode, four corners      4.0 us           601 to 932 s    2.5 to 3.9
+``blocker``, tt                        5.0 us           998 s           3.3
+``sleep``, tt, 1.98 V, 85 C            2.0 us           874 s           7.3
+``model``, four corners                0.85 us and      154 to 216 s
+                                       block runs
+``stability``, 16 runs                 AC               12 to 25 s
+``sequencer``, ``flow``                                 under 2 s
+``wimnpath_core``: DRC, LVS,                            85 s in all
+extraction, ``core`` at 4 corners,
+and its two faults
+faults of ``wimnpath`` (``stability``                   71 s
+at 4 corners, the sequencer)
+tests (beside the build)                                196 s
+``make layout``, then ``make flow``                     8 s and 106 s
+and ``make seq``
 =====================================  ===============  ==============  ============================
 
-The whole CI took 160.9 CPU-minutes (user plus system, from the ``times`` line) and 30.4 minutes of wall
-time, against the budget of 160 CPU-minutes and 30 minutes. The run before it, on commit b4820ad with
-the machine to itself, took 163.5 CPU-minutes and 27.2 minutes, of which the ``rx`` runs took 119.
-A looser ``reltol`` would have saved about a third, but moved the figures (see above), so the
-remaining cuts are the run count, which the locked mismatch row sets, and the device count of the
-receiver.
+The whole CI took 182.5 CPU-minutes (user plus system, from the ``times`` line) and 27.1 minutes of
+wall time, against the budget of 200 CPU-minutes and 30 minutes. signoff starts the runs in the order
+of the locked rows, so the eight ``rx`` corner runs take every core first, and ``blocker`` and
+``sleep`` start only as they end (at 372 s and 563 s). The ``sleep`` run therefore ends last
+(1437 s after ``signoff run`` started) and sets the wall time.
+
+- The first clean-clone CI of this configuration (commit 49814ec) took 194.3 CPU-minutes and
+  33.6 minutes. Its ``sleep`` run took 1008 s and ended 1628 s into ``signoff run``, and the tests
+  (150 s) and the core's configuration (62 s) ran one after the other around it.
+- Three changes brought it under 30 minutes. The tests now run beside the build, and the core's
+  configuration runs while the sequencer goes through the flow, since it needs only the core's layout.
+  In ``sleep``, ``wake`` now falls 0.14 us after ``lo_en`` instead of 0.24 us. Runs of the first
+  1.0 us of the deck outside CI, two or three sharing the machine, took 12.0 minutes with the old fall
+  and 10.3 minutes with the new one. With the old fall a 400 ps maximum step took 12.7 minutes, and a
+  100 ps step was stopped unfinished after 13 minutes, so the deck keeps 200 ps.
+  The sleep current went from 0.464 uA to 0.461 uA, and the entry charge from 0.0184 nC to 0.0175 nC.
+- Before the model, the flow and the faults were in, CI on commit 6f5d786 took 160.9 CPU-minutes and
+  30.4 minutes with two runs outside CI sharing the machine. A looser ``reltol`` would save about a
+  third of the ``rx`` time but moves the figures (see above).
 
 Bandwidth window
 ----------------

@@ -93,7 +93,7 @@ reading of the plan added R12 to R15, and a review of the first cut added R16 to
      - The host stops ``clk_ref`` as ``wake`` falls. ``tia_en`` and ``bias_en`` wait for clock edges that
        never come, and about 2.65 mA flows for the whole sleep period.
      - The pin table requires 4 ``clk_ref`` cycles after ``wake`` falls. The ``sleep`` bench lets
-       ``wake`` fall with every enable high and the LO running (0.2 us after ``lo_en``, before
+       ``wake`` fall with every enable high and the LO running (0.14 us after ``lo_en``, before
        ``ready``, to keep the run short), gives exactly 4 cycles, then stops the clock.
      - ``sleep_current``
    * - R13
@@ -146,7 +146,9 @@ short runs of single blocks outside the project, our own shortest run that confi
      - CI took 178 to 281 CPU-minutes, 90 to 140 minutes on a two-core machine.
      - Wake-up shortened (R18), so the first segment of every ``rx`` run is fitted and ends at 1.2 us
        (1 MHz mode) or 1.3 us (250 kHz mode), later segments of 0.45 us and 0.9 us, a shorter
-       ``blocker`` bench, faults on the ``stability`` bench and the layout.
+       ``blocker`` bench, faults on the ``stability``, ``core`` and ``sequencer`` benches and the
+       layout, a model whose receiver run lasts 0.85 us, and the tests and the core's configuration
+       run beside the build.
      - CI's ``times`` line and the run-time table of the design notes
    * - R18
      - serious

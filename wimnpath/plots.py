@@ -95,38 +95,37 @@ def gain_against_offset(parameters, values, output):
     _finish(figure, output, "the model bench and the rx bench at tt")
 
 
-def s11_against_frequency(parameters_by_corner, output):
-    """Model S11 from 400 to 470 MHz."""
-    frequencies = np.unique(np.concatenate([np.linspace(400e6, 470e6, 71), np.linspace(431e6, 435e6, 41)]))
+def _s11_figure(parameters_by_corner, points, impedance, labels, output, style="-"):
+    """S11 of the model at each corner over a set of points; impedance(receiver, point) gives Zin."""
+    x_label, x_scale, limit_label, title = labels
     figure, axes = plt.subplots(figsize=(7, 3.0), dpi=100)
     for corner, parameters in parameters_by_corner.items():
         receiver = model.build(parameters, 1, orders=31)
-        s11 = [model.s11_db(receiver.input_impedance(frequency - model.F_LO)) for frequency in frequencies]
-        axes.plot(frequencies / 1e6, s11, label=f"model, {corner}")
-    axes.axhline(-8, color="tab:red", linewidth=1, label="limit at 433 MHz")
-    axes.set_xlabel("RF frequency, LO at 433 MHz (MHz)")
-    axes.set_ylabel("S11 (dB)")
+        s11 = [model.s11_db(impedance(receiver, point)) for point in points]
+        axes.plot(points * x_scale, s11, style, markersize=3, label=f"model, {corner}")
+    axes.axhline(-8, color="tab:red", linewidth=1, label=limit_label)
+    axes.set_xlabel(x_label)
+    axes.set_ylabel("S11 at 433 MHz (dB)" if style != "-" else "S11 (dB)")
     axes.grid(True, color="0.9")
     axes.legend(fontsize=7)
-    axes.set_title("Input match at rf_in, 1 MHz mode, model", fontsize=9)
+    axes.set_title(title, fontsize=9)
     _finish(figure, output, "the model bench at " + " and ".join(parameters_by_corner))
+
+
+def s11_against_frequency(parameters_by_corner, output):
+    """Model S11 from 400 to 470 MHz, with fine steps across the band edge of the N-path filter."""
+    frequencies = np.unique(np.concatenate([np.linspace(400e6, 470e6, 71), np.linspace(431e6, 435e6, 41)]))
+    _s11_figure(parameters_by_corner, frequencies, lambda receiver, f: receiver.input_impedance(f - model.F_LO),
+                ("RF frequency, LO at 433 MHz (MHz)", 1e-6, "limit at 433 MHz",
+                 "Input match at rf_in, 1 MHz mode, model"), output)
 
 
 def s11_against_shunt_capacitance(parameters_by_corner, output):
     """Model S11 at 433 MHz with a shunt capacitance at rf_in, as a pad and ESD protection add."""
     capacitances = np.linspace(0, 1e-12, 21)
-    figure, axes = plt.subplots(figsize=(7, 3.0), dpi=100)
-    for corner, parameters in parameters_by_corner.items():
-        receiver = model.build(parameters, 1, orders=31)
-        s11 = [model.s11_db(receiver.input_impedance(1e3, capacitance)) for capacitance in capacitances]
-        axes.plot(capacitances * 1e12, s11, "o-", markersize=3, label=f"model, {corner}")
-    axes.axhline(-8, color="tab:red", linewidth=1, label="limit at the pin")
-    axes.set_xlabel("added shunt capacitance at rf_in (pF)")
-    axes.set_ylabel("S11 at 433 MHz (dB)")
-    axes.grid(True, color="0.9")
-    axes.legend(fontsize=7)
-    axes.set_title("Input match against pad and ESD capacitance, 1 MHz mode, model", fontsize=9)
-    _finish(figure, output, "the model bench at " + " and ".join(parameters_by_corner))
+    _s11_figure(parameters_by_corner, capacitances, lambda receiver, c: receiver.input_impedance(1e3, c),
+                ("added shunt capacitance at rf_in (pF)", 1e12, "limit at the pin",
+                 "Input match against pad and ESD capacitance, 1 MHz mode, model"), output, style="o-")
 
 
 def noise_figure_against_offset(parameters, output):

@@ -25,8 +25,9 @@ extraction.
 
 ## Results
 
-Every row of the specification is built and met at the four locked corners. The table comes from
-`.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME, which ended SIGNOFF PASS for both
+Every part of the specification is built, and every binding row is met at the four locked corners. Of
+the two stretch rows, the -5 dBm blocker is met and the noise figure is not. The table comes from
+`.ci/run` on a clean clone of commit f3b2744 with an empty HOME, which ended SIGNOFF PASS for both
 configurations. Receiver figures come from the extracted mixer core (`wimn_core`, C-only extraction by
 Magic) with the divider, TIAs and bias block as schematics with estimated wire loads, and the sequencer
 as d_cosim RTL (`rx`, `blocker`) or as the flow's netlist of kit cells (`sleep`). Corners are tt
@@ -43,7 +44,7 @@ as d_cosim RTL (`rx`, `blocker`) or as the flow's netlist of kit cells (`sleep`)
 | Phase margin, differential | at least 55 deg | 80.5 deg | 72.2 deg, ss, 1 MHz, 85 C | `stability` | met |
 | Phase margin, common mode | at least 55 deg | 64.9 deg | 61.5 deg, ss, 1 MHz, -40 C | `stability` | met |
 | Power while receiving | at most 8 mW | 5.64 mW (both modes) | tt only | `rx` | met |
-| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | @@SLEEP@@ | tt only | `sleep` | met |
+| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.461 uA (`iref` under 1 pA) | tt only | `sleep` | met |
 | Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 44.0 dB | 33.4 dB, ss_cold | `rx` | met |
 | Image rejection under mismatch, 5 samples | at least 25 dB | 35.4 dB (worst sample; 35.4 to 70.8 dB) | tt only | `rx` | met |
 | Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.44 dB (I; Q 0.33 dB) | tt only | `blocker` | met |
@@ -53,6 +54,13 @@ as d_cosim RTL (`rx`, `blocker`) or as the flow's netlist of kit cells (`sleep`)
 | Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.911 V | 0.961 V, ss_cold | `core` | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 (15,848 checks), 0 | logic | `sequencer` | met |
 | Sequencer routing violations, worst slack with 5 % derate | 0, at least 0 ns | 0, 0.250 ns (hold, fast) | slow and fast | `flow` | met |
+
+That run took 182.5 CPU-minutes (user plus system, from the `times` line) and 27.1 minutes on eight
+cores, against a budget of 200 CPU-minutes and 30 minutes. Each of the four planted faults was caught:
+`miller_cap_unit` (TIA Miller capacitors with the wrong unit) by the differential phase margin,
+`lodiv_weak_complement` (the divider's complement output pull-down at half width) by the gate crossing,
+`lo_label_order` (LO labels of the drawn core in the wrong order) by LVS, and `seq_gate_without_sync`
+(the second synchroniser stage left out of the clock gate's enable) by the sequencer's testbench.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every row with its margin,
 and the curves: gain against offset, S11 against frequency and against pad capacitance, the noise
