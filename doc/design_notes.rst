@@ -228,6 +228,9 @@ ff_hot      31.34 dB      31.51 dB         -0.17 dB   47.0 - j30.3    16.5 dB
   harmonics that fall only as 1/k. The known-answer tests use 127 orders either side and hold the
   gain within 1 % of (2 sqrt 2 / pi) R_B / (Rs + Rsw + R_B). The real pulses have edges of 50 to
   100 ps, and 31 or 63 orders give the same gain within 0.01 dB.
+- The switch runs first held the baseband nodes at 0.3 vdd, the ``vcm`` that ``wimn_bias`` sets. They
+  now take the TIA's input common mode from its operating point (0.545 V at tt), because the switch
+  conductance falls steeply as the common mode rises and a shift of it must reach the model.
 - The first runs of the figures and plots took 36 CPU-minutes for 7 minutes of wall time, because
   numpy's BLAS started a thread per core in every solve. The package now limits BLAS to one thread.
 - The noise figure at 100 kHz is 13.9 to 16.5 dB against the 7 dB of the stretch row. At tt the TIA
