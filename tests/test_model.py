@@ -46,6 +46,35 @@ def test_first_order_input_impedance_of_equation_2_36():
     assert ltv.input_impedance_first_order(10.0, 100.0) == pytest.approx(10 + 200 / math.pi ** 2)
 
 
+def test_source_and_norton_current_of_equations_2_37_and_2_41():
+    emf = ltv.source_voltage(SOURCE, 1e-7)
+    # the rx bench's peak EMF at -40 dBm, sqrt(8 Rs P), is sqrt 2 times the rms of (2.37)
+    assert emf * math.sqrt(2) == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 1e-4))
+    assert ltv.norton_current(emf, SOURCE, 10.0) == pytest.approx(emf / 60.0)
+
+
+def test_folded_current_divides_between_baseband_and_bus():
+    """With one bus impedance, (2.47) is a current divider between Zbb and Z_N,BB[m, 0] of (2.48)."""
+    z_bus = ltv.folded_impedance(60.0, 1, 0)
+    assert z_bus == pytest.approx(60.0 / (4 * (math.sqrt(2) / (2 * math.pi)) ** 2))
+    current = ltv.baseband_current_folded(1.0, 100.0, {0: 60.0}, 1)
+    sw = ltv.ideal_switch_coefficients([1])[0]
+    assert current == pytest.approx(sw * z_bus / (100.0 + z_bus))
+    assert abs(ltv.baseband_current_folded(1.0, 100.0, {0: 60.0, 1: 60.0}, 1)) < abs(current)
+
+
+def test_tia_forms_of_equations_2_50_to_2_53():
+    gm, rf, cf, cl = 20e-3, 3.83e3, 40e-12, 3.6e-12
+    assert ltv.tia_input_impedance(1j * 2 * math.pi * 10.0, gm, rf, cf, cl) == pytest.approx(1 / gm, rel=1e-3)
+    omega = 2 * math.pi * 20e6
+    full = ltv.tia_input_impedance(1j * omega, gm, 1e12, cf, cl)
+    assert ltv.tia_input_impedance_at_blocker(omega, gm, cf, cl) == pytest.approx(full, rel=1e-6)
+    output = ltv.tia_output(1j * omega, gm, 1e12, cf, cl, 1.0, 1 / gm)
+    assert ltv.tia_output_at_blocker(omega, gm, cf, cl, 1.0) == pytest.approx(output, rel=1e-6)
+    with_cin = ltv.tia_input_impedance(1j * omega, gm, rf, cf, cl, cin=10e-12)
+    assert abs(with_cin) < abs(ltv.tia_input_impedance(1j * omega, gm, rf, cf, cl))
+
+
 def test_resistive_baseband_gives_textbook_gain_and_impedance():
     receiver = resistive_receiver(10.0)
     gains = receiver.gain(1e3)

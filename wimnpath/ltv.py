@@ -64,7 +64,7 @@ def input_impedance_first_order(switch_resistance, baseband_impedance_at_lo, pha
 
 
 def source_voltage(resistance, power):
-    """Vin = 2 sqrt(Re(Zs) P), equation (2.37): the EMF for an available power P."""
+    """Vin = 2 sqrt(Re(Zs) P), equation (2.37): the rms EMF for an available power P."""
     return 2 * math.sqrt(resistance * power)
 
 
