@@ -25,10 +25,12 @@ wimnpath blocker: low-IF wanted tone at -40 dBm with no blocker, then blockers a
 
 * READ WINDOWS
 * No blocker, then level a, then level b. Each blocker step is followed by a gap
-* in which the wanted gain and the offset that the blocker brings settle.
-.param t_read=1.2u
+* in which the wanted gain and the offset that the blocker brings settle. Read
+* from 1.1 us, the weaker channel's gain is within 0.02 dB of its reading from
+* 1.2 us at tt.
+.param t_read=1.1u
 .param read=1u
-.param gap=0.4u
+.param gap=0.3u
 
 * BLOCKER RAMP
 * The blocker level ramps over whole periods of its 20 MHz beat with the LO. A

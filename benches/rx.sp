@@ -10,12 +10,12 @@ wimnpath rx: whole receiver from sleep, zero-IF tone with phase steps
 .param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 
 * SEGMENTS
-* RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up in
-* the 1 MHz mode, and its tail is fitted with the others. At the slowest corner
-* the later segments hold two time constants in the 1 MHz mode and one in the
-* 250 kHz mode, whose four fitted segments share one time constant.
+* RF phase 0, 180, 90 and 270 degrees. The first segment holds the wake-up and
+* ready in the 1 MHz mode, and its tail is fitted with the others. The later
+* segments hold 1.1 to 2 time constants in the 1 MHz mode and 0.55 to 1 in the
+* 250 kHz mode, and the fit shares one time constant over all four.
 .param t1={bw_mode > 0.5 ? 1.2u : 1.3u}
-.param segment={bw_mode > 0.5 ? 0.45u : 0.9u}
+.param segment={bw_mode > 0.5 ? 0.25u : 0.5u}
 .param t2={t1 + segment}
 .param t3={t2 + segment}
 .param tstop={t3 + segment}
@@ -29,6 +29,7 @@ brf rf_src 0 v=v(amp)*sin(2*pi*433e6*time + v(phase))
 .tran 100p {tstop} 0 100p
 
 .control
+set num_threads=1
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rf_in) i(vrf) v(phase) v(wake) v(amp) i(vdd) v(vdd) v(bw_sel) v(xdut.lo_en) v(ready)
 run
 let iout = v(out_ip) - v(out_in)

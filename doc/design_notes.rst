@@ -311,9 +311,10 @@ Receiver
   corners, so the TIA-only bandwidth is not a safe guide to the receiver's.
 - The wake-up segment of the ``rx`` bench lasted 1.5 us at first, and the output at tt was still
   1.5 dB short of its final value at its end, because the LO starts 0.51 us after ``wake`` and the DC
-  block then takes about 0.45 us to charge. The first segment now lasts 2.0 us, which the limit of
-  2 us needs anyway, and its final value is taken from the I/Q map of the later segments rather than
-  from a fit of its own tail, which the charging of the DC block had distorted.
+  block then takes about 0.45 us to charge. The first segment was made 2.0 us long, which the limit of
+  2 us needs anyway, and its final value was taken from the I/Q map of the later segments rather than
+  from a fit of its own tail, which the charging of the DC block had distorted. Since the TIA start
+  window it ends at 1.2 us again and is fitted (see the next bullet).
 
 - The first segment of every ``rx`` run is fitted from 300 ns after ``lo_en``, so four RF phases
   over-determine the I/Q map. On the same waveforms (``rx``, tt, 1 MHz mode, the first cut's 3.95 us
@@ -321,9 +322,31 @@ Receiver
   three-phase map 46.8 dB, with gain within 0.02 dB and bandwidth within 0.1 %. Moving the fit's start
   from 100 to 600 ns after ``lo_en`` moved image rejection between 41.7 and 43.2 dB and bandwidth
   between 938 and 931 kHz, so the image rejection figure is good to a few dB above 40 dB.
-- Short segments read the 250 kHz bandwidth low. At ff_hot the ``rx`` deck (first segment to 1.3 us,
-  then 0.9 us segments) gave 177.7 kHz, and the same deck with its first segment held to 3.2 us gave
-  179.6 kHz (``rx``, ff_hot, 250 kHz mode, ``t1=3.2u``). The bandwidth is centred with that in mind.
+- The length of the first segment moves the 250 kHz bandwidth, because the tail of the start-up runs
+  into the later segments. At ff_hot the ``rx`` deck (first segment to 1.3 us, then 0.9 us segments)
+  gave 177.7 kHz, and the same deck with its first segment held to 3.2 us gave 179.6 kHz (``rx``,
+  ff_hot, 250 kHz mode, ``t1=3.2u``). With 0.6 us later segments at tt, a first segment to 1.2 us read
+  237.5 kHz and 29.92 dB, and one to 1.3 us read 235.7 kHz and 29.96 dB (``rx``, tt, 250 kHz mode,
+  scratch decks). The bandwidth is centred with that in mind, and the first segment of this mode
+  stays at 1.3 us.
+- The S11 phasors were first taken by resampling the port waveforms at 64 points a period. The port
+  current carries spikes a few picoseconds wide at the switch edges, and each window's grid caught a
+  different part of them. S11 read -10.45 dB with the RF phases at 0, 180, 90 and 270 degrees and
+  -10.28 dB with every phase turned by 45 degrees, which should not move it (``rx``, tt, 1 MHz mode,
+  2.55 us deck). The phasor is now integrated exactly over the straight lines between the simulator's
+  points, over the last 80 LO periods (185 ns) of each segment, and the two runs read -10.40 and
+  -10.35 dB. On the same waveforms the change moved S11 at tt by +0.05 dB in the 1 MHz mode and by
+  -0.06 dB in the 250 kHz mode.
+- The same 45 degree turn moved the 1 MHz bandwidth from 944.2 to 934.6 kHz and image rejection from
+  44.0 to 41.9 dB (``rx``, tt, 1 MHz mode, 2.55 us deck). Each segment's fit leaves 0.1 to 0.3 % of
+  the wanted amplitude, which is the size of the simulator's own error at the default ``reltol``, and
+  at tt the image is only 0.6 to 0.8 % of the wanted signal. The 1 MHz bandwidth is therefore good to
+  about 1 % and image rejection above 40 dB to about 2 dB. Near its limit image rejection reads much
+  more closely, for example 33.8 dB at ss_cold on the 1.95 us deck against 33.4 dB on the 2.55 us
+  deck in CI.
+- Wake-up depends on the RF phase of the first segment, 0.75 us at 0 degrees and 0.83 us at 45 degrees
+  (``rx``, tt, 1 MHz mode, both decks), since the outputs' start-up kick adds to the wanted output or
+  takes from it. The deck keeps 0 degrees, and at ff_hot the figure is 0.96 us against the 2 us limit.
 - The first ``blocker`` bench read the wanted signal at zero IF. Its 1 ns blocker step started the
   20 MHz beat abruptly, and the TIAs answered with a differential kick of about 90 mV that decayed with
   the bandwidth, which the bench took for a slow offset. The blocker now ramps over 100 ns, two beat
@@ -480,9 +503,10 @@ Simulation and run time
 The first cut's CI took 281 CPU-minutes and 45 minutes on a busy eight-core machine (178 CPU-minutes on
 a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mode) and a 6.8 us
 ``blocker`` run. The shorter wake-up lets the first segment end at 1.2 us (1 MHz mode) or 1.3 us
-(250 kHz mode) and be fitted, so the runs now last 2.55 us and 4.0 us. The divider's input stage, the
-TIA start window and the extracted core (112 transistors against 52) raised the cost per simulated
-microsecond at the same time.
+(250 kHz mode) and be fitted, so the runs lasted 2.55 us and 4.0 us in the CI run below (1.95 us and
+2.8 us since, see Shorter receiver runs). The divider's input stage, the TIA start window and the
+extracted core (112 transistors against 52) raised the cost per simulated microsecond at the same
+time.
 
 Run time of the benches in CI (``.ci/run`` on a clean clone of commit f3b2744 with an empty HOME, eight
 cores, each ngspice run on one thread with up to eight at once, nothing else on the machine):
@@ -528,6 +552,129 @@ of the locked rows, so the eight ``rx`` corner runs take every core first, and `
 - Before the model, the flow and the faults were in, CI on commit 6f5d786 took 160.9 CPU-minutes and
   30.4 minutes with two runs outside CI sharing the machine. A looser ``reltol`` would save about a
   third of the ``rx`` time but moves the figures (see above).
+
+Shorter receiver runs
+~~~~~~~~~~~~~~~~~~~~~
+
+The later ``rx`` segments now last 0.25 us in the 1 MHz mode and 0.5 us in the 250 kHz mode, against
+0.45 us and 0.9 us, so the runs last 1.95 us and 2.8 us against 2.55 us and 4.0 us. The first segments
+keep their length (1.2 us and 1.3 us), since ``ready`` rises at 1.14 us in the 1 MHz mode and a
+shorter first segment moves the 250 kHz bandwidth (see Receiver). The ``blocker`` bench reads its
+first window from 1.1 us and leaves 0.3 us after each blocker step, against 1.2 us and 0.4 us, so it
+lasts 4.7 us against 5.0 us.
+
+Both ``rx`` decks ran on the circuits of this commit at tt. The 1 MHz mode ran again with every RF
+phase turned by 45 degrees, which leaves the receiver's figures unchanged and so shows how far each
+figure moves with the simulator's own error. Every figure is read by the present post-script, and the
+2.55 us and 4.0 us decks' S11 as the earlier post-script read it is in brackets:
+
+============================  ================  ================  ================  ================
+``rx``, tt, 1 MHz mode        2.55 us, 0 deg    1.95 us, 0 deg    2.55 us, 45 deg   1.95 us, 45 deg
+============================  ================  ================  ================  ================
+gain                          29.58 dB          29.60 dB          29.60 dB          29.61 dB
+S11                           -10.40 dB         -10.36 dB         -10.35 dB         -10.30 dB
+                              (-10.45 dB)                         (-10.28 dB)
+Zin                           51.0 - j32.0      51.3 - j32.2      51.2 - j32.2      51.5 - j32.5
+bandwidth                     944.2 kHz         936.3 kHz         934.6 kHz         935.9 kHz
+wake-up                       0.750 us          0.752 us          0.831 us          0.830 us
+gain error at ``ready``       -0.085 dB         -0.102 dB         -0.130 dB         -0.122 dB
+image rejection               44.0 dB           41.6 dB           41.9 dB           43.2 dB
+power                         5.636 mW          5.635 mW          5.636 mW          5.634 mW
+map residual                  0.32 %            0.12 %            0.40 %            0.55 %
+settling misfit               0.26 %            0.26 %            0.18 %            0.14 %
+============================  ================  ================  ================  ================
+
+============================  ==============  ==============
+``rx``, tt, 250 kHz mode      4.0 us          2.8 us
+============================  ==============  ==============
+gain                          29.98 dB        30.01 dB
+S11                           -11.33 dB       -11.29 dB
+                              (-11.27 dB)
+Zin                           48.1 - j27.6    48.0 - j27.7
+bandwidth                     234.9 kHz       234.6 kHz
+image rejection               44.1 dB         48.8 dB
+power                         5.636 mW        5.636 mW
+map residual                  0.51 %          0.33 %
+settling misfit               0.07 %          0.06 %
+============================  ==============  ==============
+
+============================  ==============  ==============
+``blocker``, tt               5.0 us          4.7 us
+============================  ==============  ==============
+gain, weaker channel          26.30 dB        26.28 dB
+drop at -10 dBm, I / Q        0.44 / 0.33 dB  0.40 / -0.06 dB
+drop at -5 dBm, I / Q         0.61 / 0.92 dB  0.34 / 0.95 dB
+tone misfit                   1.55 %          1.38 %
+============================  ==============  ==============
+
+- Against the longer decks, gain, S11, wake-up, power and the 250 kHz bandwidth move by less than
+  their rows' resolutions (0.05 dB, 0.05 dB, 0.02 us, 0.02 mW and 0.5 %), and so do both blocker
+  drops in the worse channel (0.44 to 0.40 dB and 0.92 to 0.95 dB).
+- The 1 MHz bandwidth (0.8 % lower) and image rejection (2.4 dB lower) move by more than 0.5 % and
+  1 dB, but by less than the 45 degree turn moves them on the longer deck (see Receiver). The shorter
+  deck's two runs differ by 0.04 % and 1.6 dB.
+- Each channel's blocker drop moves by up to 0.4 dB, and so it does on the 5.0 us run's own
+  waveforms when only the windows are moved: a reference window from 1.1 us raises the I drop at
+  -10 dBm from 0.44 to 0.50 dB, and 0.35 us gaps lower the Q drop at -5 dBm from 0.92 to 0.78 dB.
+  Each window holds one period of the 1 MHz tone, so the drift of the offset under the blocker and
+  the broadband residual reach the tone's amplitude, and a channel's drop is good to only about
+  0.2 dB. Only the worse channel is a row.
+- The S11 window of 185 ns starts 20 ns after the step in a 0.2 us segment, which read S11 0.10 dB
+  higher than the 2.55 us deck (``rx``, tt, 1 MHz mode, a scratch deck of 1.8 us), so the 1 MHz
+  segments stay at 0.25 us.
+
+The shorter decks at the corners where the bandwidth windows are tightest, against the longer decks in
+the CI run of commit f3b2744 on the same circuits:
+
+==========================  ======================  ==============  ==============  ==========
+Bandwidth                   Window                  longer deck     shorter deck    Margin now
+==========================  ======================  ==============  ==============  ==========
+1 MHz mode, ss_cold         at most 1300 kHz        1288.1 kHz      1293.4 kHz      0.5 %
+1 MHz mode, ff_hot          at least 700 kHz        706.8 kHz       708.0 kHz       1.1 %
+250 kHz mode, ss_cold       at most 325 kHz         316.9 kHz       317.3 kHz       2.4 %
+250 kHz mode, ff_hot        at least 175 kHz        178.3 kHz       178.8 kHz       2.2 %
+==========================  ======================  ==============  ==============  ==========
+
+- Every bandwidth moves by less than 0.5 %. The 1 MHz mode at ss_cold keeps only 0.5 % against a
+  reading that is good to about 1 %, on either deck.
+- The other figures of the same runs of the shorter deck are below. ss_hot was not run on it.
+
+  ==========================  ==========  ==========  ================  ==========  ============
+  Shorter deck                Gain        S11         Image rejection   Wake-up     Ready error
+  ==========================  ==========  ==========  ================  ==========  ============
+  1 MHz mode, ss_cold         26.55 dB    -9.43 dB    33.8 dB           0.694 us    -0.04 dB
+  1 MHz mode, ff_hot          31.49 dB    -10.48 dB   50.1 dB           0.959 us    -0.46 dB
+  250 kHz mode, ss_cold       27.04 dB    -10.54 dB
+  250 kHz mode, ff_hot        31.75 dB    -11.40 dB
+  ==========================  ==========  ==========  ================  ==========  ============
+
+Run cost of the same runs (CPU is user plus system time of ``signoff sim ... -j 1``):
+
+=================================  ==============  ==============  ==============
+Run                                Simulated time  Time points     CPU
+=================================  ==============  ==============  ==============
+``rx``, tt, 1 MHz mode, longer     2.55 us         54,459          368 s
+``rx``, tt, 1 MHz mode, shorter    1.95 us         40,051          267 s
+``rx``, tt, 250 kHz mode, longer   4.0 us          89,422          604 s
+``rx``, tt, 250 kHz mode, shorter  2.8 us          60,335          489 s
+``blocker``, tt, longer            5.0 us          115,780         893 s
+``blocker``, tt, shorter           4.7 us          108,570         796 s
+=================================  ==============  ==============  ==============
+
+- The CPU time rose by up to about 20 % when other runs shared the machine, and the longer runs ran
+  on a quieter machine than most of the shorter ones. The number of time points does not depend on
+  the load, and for the two quiet 1 MHz runs it follows the CPU time (0.735 against 0.726). The
+  shorter decks take 0.735 (1 MHz mode), 0.675 (250 kHz mode) and 0.938 (``blocker``) of the longer
+  decks' time points.
+- Applied to the run times of the last CI (the middle of each range in the table above), the nine
+  1 MHz runs give up about 19 CPU-minutes, the four 250 kHz runs about 17 and ``blocker`` about 1,
+  which is 36 CPU-minutes in all (31 to 42 over the ranges). CI would then take about 146 CPU-minutes
+  before the other work adds 10 to 17. With the rx runs shorter, ``sleep`` starts about 130 s earlier,
+  so the wall time on eight cores should fall to about 25 minutes. This is an estimate, since CI was
+  not run.
+- A slower two-core machine took 12 to 15 minutes for each 1 MHz run of the longer deck and
+  24 minutes for a 250 kHz run. By the same ratios the shorter deck's runs would take about 9 to 11
+  and 16 minutes there.
 
 Bandwidth window
 ----------------

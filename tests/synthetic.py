@@ -7,21 +7,34 @@ import numpy as np
 F_RF = 433e6
 STEP = 25e-12
 
+# RX SCHEDULES
+# First phase step and segment length of benches/rx.sp in each mode
+RX_TIMING = {True: (1.2e-6, 0.25e-6), False: (1.3e-6, 0.5e-6)}
+
+
+def rx_schedule(one_mhz=True, phases=(0.0, math.pi, math.pi / 2, 3 * math.pi / 2)):
+    """((start, RF phase) of each segment, stop) as the rx deck steps them."""
+    first, segment = RX_TIMING[one_mhz]
+    starts = [0.0] + [first + number * segment for number in range(len(phases) - 1)]
+    return tuple(zip(starts, phases)), first + (len(phases) - 1) * segment
+
 
 def first_order(time, start, begin_value, final_value, tau):
     return final_value + (begin_value - final_value) * np.exp(-(time - start) / tau)
 
 
 def rx_waves(gain=30.0, tau=160e-9, image_db=35.0, zin=complex(60, -20), power_mw=6.0, t_lo=0.5e-6,
-             schedule=((0.0, 0.0), (2.0e-6, math.pi), (2.65e-6, math.pi / 2), (3.3e-6, 3 * math.pi / 2)), stop=3.95e-6,
-             emf=6.3246e-3, vdd=1.8, wake_at=3.5e-9, one_mhz=True, swap_q=False, offsets=(0.004, -0.003),
-             startup=250e-9, kick=(0.008, -0.008), first_scale=1.0, t_ready=1.6e-6):
-    """The columns of rx_wave.txt for a receiver with the given figures.
+             schedule=None, stop=None, emf=6.3246e-3, vdd=1.8, wake_at=3.5e-9, one_mhz=True, swap_q=False,
+             offsets=(0.004, -0.003), startup=250e-9, kick=(0.008, -0.008), first_scale=1.0, t_ready=1.14e-6):
+    """The columns of rx_wave.txt for a receiver with the given figures, on the deck's schedule by default.
 
     The Q channel leads by the phase error that gives image_db, and the LO leaks a fixed 433 MHz term onto rf_in.
     For startup after lo_en rises at t_lo the outputs sit at the offsets plus kick, and then settle. The first
     segment's final output is scaled by first_scale.
     """
+    deck_schedule, deck_stop = rx_schedule(one_mhz)
+    schedule = schedule or deck_schedule
+    stop = stop or deck_stop
     time = np.arange(0, stop + STEP / 2, STEP)
     amplitude = emf / 2 * 10 ** (gain / 20)
     error = 2 * math.atan(10 ** (-image_db / 20))

@@ -46,6 +46,16 @@ def test_gain_settling_costs_little(tmp_path):
     assert figures["gain_drop_5dbm_db"] == pytest.approx(1.6, rel=0.05)
 
 
+def test_deck_windows(tmp_path):
+    # The deck's first window from 1.1 us and 0.3 us gaps. A single pole started from zero at lo_en is slower
+    # than the receiver, whose weaker channel reads within 0.02 dB of the 1.2 us window at tt, so this reads
+    # the gain 0.06 dB low and the -10 dBm drop 0.07 dB low.
+    figures = blocker_analyse(tmp_path, tau=160e-9, offset_tau=20e-9, t_read=1.1e-6, gap=0.3e-6)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
+    assert figures["gain_drop_db"] == pytest.approx(0.4, rel=0.2)
+    assert figures["gain_drop_5dbm_db"] == pytest.approx(1.6, rel=0.1)
+
+
 def test_long_window_at_low_if(tmp_path):
     figures = blocker_analyse(tmp_path, f_if=250e3, t_read=2e-6, read=4e-6, gap=1e-6, tau=160e-9, offset_tau=100e-9)
     assert figures["gain_drop_db"] == pytest.approx(0.4, abs=0.01)

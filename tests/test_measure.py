@@ -63,7 +63,7 @@ def test_gain_error_at_ready(tmp_path):
 
 
 def test_ready_after_the_first_segment_fails(tmp_path):
-    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_ready=2.2e-6), rx_post.COLUMNS)
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_ready=1.3e-6), rx_post.COLUMNS)
     with pytest.raises(MeasureError, match="ready rises"):
         rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
 
@@ -91,8 +91,7 @@ def test_inverted_q_channel_gives_negative_image_rejection(tmp_path):
 
 
 def test_250k_mode_has_no_wakeup_figure(tmp_path):
-    waves = synthetic.rx_waves(tau=670e-9, one_mhz=False, stop=5e-6,
-                               schedule=((0.0, 0.0), (2.0e-6, math.pi), (3.0e-6, math.pi / 2), (4.0e-6, 3 * math.pi / 2)))
+    waves = synthetic.rx_waves(tau=670e-9, one_mhz=False)
     synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
     figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
     assert "wakeup_us" not in figures
@@ -121,6 +120,43 @@ def test_phasor_of_known_tone():
     found = measure.phasor(time, values, 433e6, 10e-9, 150e-9)
     assert abs(found) == pytest.approx(0.3, rel=1e-3)
     assert np.angle(found) == pytest.approx(0.4, abs=1e-3)
+
+
+def spike_train(time, height, width, period, first):
+    """Triangles of the given height and half-width, one per period from first."""
+    phase = np.mod(time - first + period / 2, period) - period / 2
+    return height * np.clip(1 - np.abs(phase) / width, 0, None)
+
+
+def test_phasor_takes_narrow_spikes_exactly():
+    # One 5 ps spike per RF period, as a switch edge puts on the port current. Its part at 433 MHz is
+    # 2 A / T for a triangle of area A, which sampling at 64 points a period misses or overstates.
+    period, width, height = 1 / 433e6, 5e-12, 1e-3
+    grid = np.arange(0, 200e-9, 20e-12)
+    centres = 0.3e-9 + period * np.arange(90)
+    points = np.union1d(grid, np.concatenate([centres - width, centres, centres + width]))
+    values = 100e-6 * np.cos(2 * math.pi * 433e6 * points + 0.4) + spike_train(points, height, width, period, 0.3e-9)
+    found = measure.phasor(points, values, 433e6, 10e-9, 10e-9 + 60 * period)
+    spikes = 2 * height * width / period * np.exp(-2j * math.pi * 433e6 * 0.3e-9)
+    expected = 100e-6 * np.exp(0.4j) + spikes
+    assert abs(spikes) > 0.04 * 100e-6
+    assert abs(found - expected) < 1e-3 * 100e-6
+
+
+def test_phasor_outside_the_run_fails():
+    time = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.phasor(time, np.cos(2 * math.pi * 433e6 * time), 433e6, 50e-9, 120e-9)
+
+
+def test_power_is_read_in_the_last_segment(tmp_path):
+    # 1 mW more in the segments before the last one, which the window must leave out
+    waves = synthetic.rx_waves()
+    last_start = synthetic.rx_schedule()[0][-1][0]
+    waves["ivdd"] = np.where(waves["time"] < last_start, waves["ivdd"] - 1e-3 / 1.8, waves["ivdd"])
+    synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
+    figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
+    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_wakeup_needs_settled_output():
@@ -164,8 +200,8 @@ def test_truncated_run_fails(tmp_path):
 
 
 def test_unsettled_wakeup_gives_no_figure(tmp_path, capsys):
-    # The first segment's fit starts at 1.75 us, and the output is 1.4 dB short at its end.
-    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_lo=1.45e-6), rx_post.COLUMNS)
+    # The output settles from 0.95 us, and at the end of the first segment it is 2 dB short.
+    synthetic.write(tmp_path / "rx_wave.txt", synthetic.rx_waves(t_lo=0.7e-6), rx_post.COLUMNS)
     figures = rx_post.analyse(measure.read_table(tmp_path / "rx_wave.txt", rx_post.COLUMNS))
     assert "wakeup_us" not in figures
     assert "no wake-up figure" in capsys.readouterr().out
@@ -220,17 +256,17 @@ def test_output_still_starting_fails(tmp_path, startup):
 
 def test_late_lo_en_fails(tmp_path):
     with pytest.raises(MeasureError, match="before its fit would start"):
-        rx_analyse(tmp_path, t_lo=1.9e-6)
+        rx_analyse(tmp_path, t_lo=0.95e-6)
 
 
 def test_short_first_fit_fails(tmp_path):
     with pytest.raises(MeasureError, match="less than 0.5 of the time constant"):
-        rx_analyse(tmp_path, t_lo=1.65e-6)
+        rx_analyse(tmp_path, t_lo=0.85e-6)
 
 
 def test_bad_later_segment_fails(tmp_path):
     waves = synthetic.rx_waves()
-    bump = (waves["time"] > 2.8e-6) & (waves["time"] < 2.9e-6)
+    bump = (waves["time"] > 1.55e-6) & (waves["time"] < 1.6e-6)
     waves["iout"] = waves["iout"] + 0.01 * bump
     synthetic.write(tmp_path / "rx_wave.txt", waves, rx_post.COLUMNS)
     with pytest.raises(MeasureError, match="segment 3 departs"):
@@ -247,21 +283,19 @@ def test_worst_settling_misfit_is_taken(first, second):
     assert np.argmax(misfit) == (0 if first > second else 1)
 
 
-@pytest.mark.parametrize("one_mhz, tau, first, segment", [(True, 160e-9, 1.2e-6, 0.45e-6), (False, 670e-9, 1.3e-6, 0.9e-6)])
-def test_short_schedule(tmp_path, one_mhz, tau, first, segment):
-    # First segment ending soon after wake-up, as the shorter rx deck has it
-    schedule = tuple((start, phase) for start, phase in zip([0.0, first, first + segment, first + 2 * segment],
-                                                            [0.0, math.pi, math.pi / 2, 3 * math.pi / 2]))
-    figures = rx_analyse(tmp_path, one_mhz=one_mhz, tau=tau, schedule=schedule, stop=first + 3 * segment, t_ready=first - 0.1e-6)
-    assert figures["gain_db"] == pytest.approx(30.0, abs=0.1)
+@pytest.mark.parametrize("one_mhz, tau", [(True, 124e-9), (True, 225e-9), (False, 500e-9), (False, 900e-9)])
+def test_time_constants_of_the_corners(tmp_path, one_mhz, tau):
+    # The slowest and fastest corners in each mode, on the deck's schedule
+    figures = rx_analyse(tmp_path, one_mhz=one_mhz, tau=tau)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.05)
     assert figures["image_rejection_db"] == pytest.approx(35.0, abs=0.5)
-    assert figures["bandwidth_khz"] == pytest.approx(1e6 / (2 * math.pi * tau * 1e9), rel=0.02)
+    assert figures["bandwidth_khz"] == pytest.approx(1e6 / (2 * math.pi * tau * 1e9), rel=0.005)
     assert figures["map_residual_pct"] < 0.05
 
 
 def test_three_phases_fail(tmp_path):
     with pytest.raises(MeasureError, match="four or more distinct RF phases"):
-        rx_analyse(tmp_path, schedule=((0.0, 0.0), (2.0e-6, math.pi), (2.65e-6, math.pi / 2), (3.3e-6, math.pi)))
+        rx_analyse(tmp_path, schedule=synthetic.rx_schedule(phases=(0.0, math.pi, math.pi / 2, math.pi))[0])
 
 
 # LO_EN COLUMN

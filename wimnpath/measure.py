@@ -69,19 +69,30 @@ def moving_average(time, values, window, step):
     return grid[width - 1:], averaged
 
 
-def phasor(time, values, frequency, start, stop, points_per_period=64):
-    """Complex amplitude of the tone at frequency, over the whole periods that fit from start to stop."""
+def phasor(time, values, frequency, start, stop):
+    """Complex amplitude of the tone at frequency, over the whole periods that fit from start to stop.
+
+    The product with the complex exponential is integrated exactly over each straight line between the
+    simulator's points. Resampling onto a fixed grid aliased the narrow spikes of the RF port current, and S11
+    moved by 0.17 dB between two rx runs that should agree.
+    """
     period = 1.0 / frequency
     periods = math.floor((stop - start) / period + 1e-9)
     if periods < 1:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds no whole period of {frequency:.4g} Hz")
-    count = periods * points_per_period
-    step = period / points_per_period
-    grid = start + step * np.arange(count)
-    if grid[-1] > time[-1] or start < time[0]:
+    stop = start + periods * period
+    if start < time[0] or stop > time[-1]:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the run")
-    uniform = np.interp(grid, time, values)
-    return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * frequency * (grid - start))) * np.exp(-2j * math.pi * frequency * start)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(points, time, values)
+    omega = 2 * math.pi * frequency
+    width = np.diff(points)
+    before, after = np.exp(-1j * omega * points[:-1]), np.exp(-1j * omega * points[1:])
+    flat = (after - before) / (-1j * omega)
+    ramp = width * after / (-1j * omega) - (after - before) / (-1j * omega) ** 2
+    slope = np.diff(levels) / width
+    return 2 * complex(np.sum(levels[:-1] * flat + slope * ramp)) / (stop - start)
 
 
 def tone_fit(time, values, frequency, start, periods, order=1, harmonics=1, points_per_period=400):

@@ -18,7 +18,8 @@ FIRST_FIT_DELAY = 300e-9    # after the rise of lo_en, before the first segment'
 FIRST_FIT_SPAN = 0.5        # shortest first-segment fit, in time constants
 MISFIT_LIMIT = 0.01         # rms misfit of a fitted segment, relative to the wanted amplitude
 GRID = 2e-9                 # baseband resampling step
-PHASOR_WINDOW = 40 * LO_PERIOD
+PHASOR_WINDOW = 80 * LO_PERIOD    # end of each segment, for S11
+POWER_WINDOW = 200 * LO_PERIOD    # end of the last segment, for power
 
 
 def baseband(data):
@@ -125,7 +126,8 @@ def analyse(data):
     # POWER, LAST SEGMENT
     last_start, last_stop, _ = parts[-1]
     power = -data["ivdd"] * data["vdd"]
-    figures["power_mw"] = measure.window_mean(data["time"], power, last_stop - 200 * LO_PERIOD, last_stop) * 1e3
+    power_start = max(last_start + SKIP, last_stop - POWER_WINDOW)
+    figures["power_mw"] = measure.window_mean(data["time"], power, power_start, last_stop) * 1e3
     return figures
 
 
