@@ -196,7 +196,7 @@ The ``model`` bench makes its parameters at the corner:
 - the TIA's output noise with two noiseless source resistances (200 ohm and 20 kohm), which give its
   input noise voltage and current (``.noise`` without KLU); the run fails if either feedback resistor
   makes no thermal noise;
-- the conductance of each switch over one LO period, from two 20 ns transients of the extracted core
+- the conductance of each switch over one LO period, from two 15 ns transients of the extracted core
   under the schematic divider and the real ``clk_lo`` (340 ps edges, 49.5 % duty), with the baseband
   nodes held 20 mV either side of the TIA's input common mode in alternating signs; the difference of
   the two runs removes the charge that the gates couple in;
@@ -675,6 +675,89 @@ Run                                Simulated time  Time points     CPU
 - A slower two-core machine took 12 to 15 minutes for each 1 MHz run of the longer deck and
   24 minutes for a 250 kHz run. By the same ratios the shorter deck's runs would take about 9 to 11
   and 16 minutes there.
+
+Cheaper sleep and model runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``sleep`` deck simulated its whole transient twice. When a deck holds a ``.meas`` card as well as
+a ``run`` in its control section, ngspice in batch mode runs the analysis once more after the control
+section ends. The three ``.meas`` cards for the enable edges did that, and the second 2.0 us run only
+printed those three figures again. They are now measured in the control section, and the log shows a
+single run. The deck also ends at 1.5 us instead of 2.0 us and reads the sleep current from 1.0 us to
+1.5 us instead of 1.5 us to 2.0 us. The window opens 83 ns after the last ``clk_ref`` edge.
+
+- ``clk_lo`` keeps running in sleep, and i(vdd) swings by some 30 uA either way around an average of
+  0.46 uA. ``meas avg`` uses only the simulator's points inside its window and does not interpolate
+  the ends, so the reading depends on where the points fall. A first try ended at 1.31 us and averaged
+  260 LO periods from 1.0 us. It read 0.4636 uA, but the two halves of its window read 0.4712 and
+  0.4733 uA, both above it. The 0.5 us window read 0.4618 uA with ``meas avg`` when the run
+  ended at 1.5 us and 0.4651 uA when it ended at 1.51 us, because a rounding error moved the points at
+  the window's ends. The deck therefore integrates the charge with ``meas integ``, which interpolates
+  the ends, and both run lengths read 0.46198 uA.
+- The current has settled by 1.0 us. We integrated the points of a full 2.0 us run exactly over whole
+  LO periods. Blocks of 87 periods (0.1 us) from 0.92 us to 1.9 us average 0.456 to 0.470 uA with no
+  trend. The halves of the new window (216 and 217 periods) give 0.4633 and 0.4603 uA, and those of
+  the old window 0.4620 and 0.4598 uA.
+
+The table compares the 2.0 us deck as committed with the new deck, both run with ``signoff sim`` at
+the row's corner on the circuits of this commit. CPU is user plus system time of ``signoff sim ...
+-j 1``, and the two runs of the first CPU row ran side by side on a machine shared with other work.
+
+================================  ==============  ==============
+``sleep``, tt, 1.98 V, 85 C       2.0 us deck     1.5 us deck
+================================  ==============  ==============
+current_ua                        0.46089         0.46198
+vdd_current_ua                    0.46089         0.46198
+iref_current_ua                   5.2e-13         1.7e-09
+entry_charge_nc                   0.017549        0.017549
+entry_peak_ma                     2.5226          2.5226
+time points                       2 x 14,338      11,838
+CPU, side by side                 547 s           246 s
+CPU, other runs                   488 s, 632 s    229 s
+================================  ==============  ==============
+
+- The sleep current moves by 0.24 %, and the entry figures and the enable edges do not move. The
+  246 s run of the new deck read the current with ``meas avg`` (0.46183 uA) and was otherwise the
+  same deck.
+- By time points the new deck costs 0.41 of the old one, and by CPU time 0.42 to 0.45.
+
+The two switch runs of the ``model`` bench took 19.5 s each at tt, a fifth of the bench. They ran to
+the eighth LO period after ``lo_en`` at a 2 ps maximum step, which bounded every step, although the
+bench reads only the sixth period. They now end 10 ps after it and take a 5 ps maximum step. At tt
+the old runs cut at six periods gave every figure to the last digit, and the coarser step moves the
+switch resistance by under 0.02 % at every corner. The bench as committed and the new one ran side
+by side at each corner:
+
+==========  ======================  ==================  ==================  ==============
+Corner      Gain error              Switch resistance   Model Zin, real     CPU
+==========  ======================  ==================  ==================  ==============
+tt          -0.09787 / -0.09780 dB  33.176 / 33.181     50.661 / 50.658     208 / 183 s
+ss_cold     +0.08627 / +0.08632 dB  46.747 / 46.756     65.631 / 65.628     192 / 169 s
+ss_hot      -0.05799 / -0.05806 dB  57.665 / 57.672     73.401 / 73.400     160 / 135 s
+ff_hot      -0.17131 / -0.17111 dB  29.911 / 29.915     47.017 / 47.011     231 / 208 s
+==========  ======================  ==================  ==================  ==============
+
+- The transistor gain, the model's I and Q gains and the feedback resistors' noise share are the same
+  to every digit printed. The model gain and the noise figure move by at most 0.001 dB, S11 by under
+  0.001 dB and the imaginary part of Zin by at most 0.002 ohm.
+- The receiver run takes 170 s of the bench at tt, and we found no safe saving in it. Its steps are
+  set by the truncation error (median 46 ps at tt, and 4 of its 18,100 steps reach the 100 ps bound),
+  so a larger maximum step would not help.
+- A 0.65 us receiver run with the phase step at 0.3 us read the transistor gain at tt 0.16 dB low
+  (29.50 dB against 29.66 dB for a 0.86 us run with the same source line, ``model_rx.sp`` outside
+  the bench), so the step stays at 0.4 us.
+- Ending the 0.85 us run earlier moves the gain by more than 0.03 dB at tt. The bench's own waveforms
+  cut at 0.8 us read -0.036 dB at tt and +0.014 dB at ff_hot against the full run, and cut at 0.75 us
+  -0.045 dB and +0.053 dB. The run keeps its length.
+- The transistor gain is good to about 0.015 dB. The same deck run outside the bench with a 99 ps
+  maximum step or ending at 0.86 us read 29.687 dB and 29.664 dB against 29.672 dB at tt, since the
+  simulator's own error makes the settled outputs wander by about 0.3 mV against a wanted step of
+  96 mV.
+
+Applied to the last CI, ``sleep`` would take about 360 to 390 s against 874 s and give up about
+8 CPU-minutes, and the model bench about 1.6 CPU-minutes over its four corners. CI would then take
+about 136 CPU-minutes before the other work adds 10 to 17, and ``sleep`` would no longer be the
+longest run. This is an estimate, since CI was not run.
 
 Bandwidth window
 ----------------

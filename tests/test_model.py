@@ -1,10 +1,11 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from wimnpath import ltv, model
+from wimnpath import ltv, model, model_bench
 from wimnpath.ltv import ModelError
 from wimnpath.model_bench import step_gain_db
 from wimnpath.measure import MeasureError
@@ -231,3 +232,17 @@ def test_step_gain_catches_a_doubled_output():
 def test_step_gain_refuses_a_quarter_step():
     with pytest.raises(MeasureError, match="not 180"):
         step_gain_db(step_run(step_degrees=90))
+
+
+# SWITCH RUN
+
+def test_switch_run_ends_just_after_the_period_that_is_read():
+    text = (model_bench.DECKS / "model_switch.sp").read_text()
+    scale = {"p": 1e-12, "n": 1e-9}
+    values = {name: float(number) * scale[unit] for name, number, unit
+              in re.findall(r"^\.param (t_en|t_lo)=([\d.]+)([pn])$", text, re.M)}
+    stop = re.search(r"^\.param t_stop=\{t_en \+ (\d+)\*t_lo \+ (\d+)p\}$", text, re.M)
+    assert stop and len(values) == 2
+    end = values["t_en"] + int(stop.group(1)) * values["t_lo"] + int(stop.group(2)) * 1e-12
+    last_sample = model_bench.SWITCH_WINDOW_START + model_bench.LO_PERIOD * (1 - 1 / model_bench.SWITCH_SAMPLES)
+    assert last_sample < end < last_sample + 0.1 * model_bench.LO_PERIOD

@@ -9,7 +9,7 @@ wimnpath model: switch conductance over one LO period, extracted core under the 
 .param vcm=0.54
 .param t_lo=2.3094n
 .param t_en=1n
-.param t_stop={t_en + 8*t_lo}
+.param t_stop={t_en + 6*t_lo + 10p}
 
 * SUPPLY AND CLOCK
 * The limited sine of the receiver bench, with the slowest edge that clk_lo
@@ -37,7 +37,10 @@ vbb180 bb180 0 {vcm + sign*delta}
 vbb270 bb270 0 {vcm - sign*delta}
 .ic v(xcore.rf)={vcm}
 
-.tran 1p {t_stop} 0 2p
+* The bench reads the sixth LO period after lo_en, and the run ends 10 ps
+* after it. A 5 ps step still puts ten points on each 50 ps gate edge, and it
+* moved the switch resistance by under 0.02 % against 2 ps at every corner.
+.tran 1p {t_stop} 0 5p
 
 .control
 set num_threads=1
