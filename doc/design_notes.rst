@@ -130,8 +130,9 @@ Sequencer
 - The first synthesis used a power-management cell (``lpflow_inputiso1p_1``) as an OR gate, since abc
   may pick any cell of the Liberty. The script excludes the lpflow and probe cells.
 - A transient of the synthesised netlist stopped with "Timestep too small" at a ``clk_ref`` breakpoint,
-  at 27 C and 85 C alike, and Gear, a shunt and KLU did not help. A 50 ps maximum step cures it, so the
-  ``sleep`` bench uses one.
+  at 27 C and 85 C alike, and Gear, a shunt and KLU did not help. A 50 ps maximum step cured it. The
+  ``sleep`` bench later moved to 200 ps with a shorter LO phase (see Simulation and run time), which
+  finishes at every run so far.
 - The first netlist converter dropped underscores, so a Yosys name such as ``_01_`` became ``01``, which
   ngspice can take as ground. The converter now keeps the name, prefixes ``n`` where it does not begin
   with a letter, and refuses names that would merge in ngspice, which ignores case.
