@@ -31,6 +31,21 @@ LO divider and mixer core
   holds only for ``vcm`` at or below 0.53 V, which ``wimn_bias`` keeps (0.3 vdd).
 - The gate rose slowly through the switch threshold at ss_cold (126 ps). The final p-device of the
   driver went from 10 um to 12 um, and the rise is now 105 ps.
+- On the first drawing adjacent gates crossed at 1.15 V at ss, -40 C, 1.98 V (ss_cold_hv), because
+  each slice ended its pulse 10 to 14 ps later than it started the next: the NAND3 output rose through
+  one 0.84 um pfet slower than its stack fell. Wider NAND3 pfets alone (schematic, stack 1.2 um, all
+  ten corners) lowered the crossing but left it at 0.30 vdd at ff_hot_lv and 0.40 vdd at ss_cold_hv,
+  and 1.47 um pfets left no handover above 0.3 V at any corner.
+- On the redrawn core with resistance extracted (``core`` bench, scratch copies outside CI), the
+  crossing as a fraction of vdd followed the stage ratios more than the NAND3. A weak ``drive2``
+  pull-down (inv2 n 2.5 um) and a weak inv1 p put the cold corners 0.05 vdd below the hot ones; a
+  stronger inv2 (4 um) turned that round. The cell now has a 2.1 um stack, 1.5 um NAND3 pfets, inv1 p
+  at 1.7 um and inv3 n at 16.8 um, which keep the crossing between 0.40 and 0.42 vdd at all ten corners.
+- A crossing that is a fixed fraction of vdd is the limit of this chain. With the worst 1.98 V corner at
+  0.84 V, the 1.62 V corners cross at 0.64 to 0.68 V, about 0.35 V under the switch threshold, and the
+  gap this leaves costs S11 and gain at ss_hot (figures under Mixer core layout). A crossing that falls
+  as a fraction of vdd as the supply rises would take feedback or a supply-dependent skew, which this
+  chain does not have.
 - The MIM bottom-plate estimate of the DC block was first 10 % of its capacitance (6 pF on ``rf_in``),
   which took S11 from -10.9 dB to -5.1 dB in a quick estimate with resistive baseband loads. The met3
   plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
@@ -244,6 +259,60 @@ ff_hot      31.34 dB      31.51 dB         -0.17 dB   47.0 - j30.3    16.5 dB
 
 Mixer core layout
 -----------------
+
+The core was redrawn after the third review (R29, R32, R37). One slice is drawn in the upper left
+quadrant with the RF hub at the origin. It is turned by 180 degrees for the 180 degree slice, and a
+second version, with the start and stop pins swapped in the NAND3 wiring, is mirrored into the 90 and
+270 degree quadrants, so every matched device has vertical poly. Each switch has 12 fingers of 3.75 um,
+contacted at alternate ends, and a dummy finger at each end whose gate sits on the switch's own tap
+ring; the four rings together surround the switch quad. The switch gates are joined by m1 bars along
+both ends of the fingers and reach the last inverter on an m2 strap, and every driver stage drives the
+next on m1 and m2. The NAND3's start and stop pins lie on the quadrant's diagonal, so that the LO lines
+have equal lengths in both slice versions and run at the same distance from the rails and rings. The
+vdd and vss rings carry labels on all four sides. The DC block's bottom plates are one m3 sheet on
+``rf_in``, and its top plates meet a 2.3 um m4 bar below the array, which a 5 um m4 spoke joins to the
+hub. The core measures 98 by 394 um (38,575 um2), of which the DC block takes 98 by 348 um and the
+slices with their rings 42 by 42 um.
+
+Resistance of the first and the redrawn core, from ``signoff extract`` with ``parasitics = "rc"`` and a
+script outside the project that solves the extracted network:
+
+=============================================  ==============  ==============
+Path                                           First drawing   Redrawn
+=============================================  ==============  ==============
+Last inverter to all gates of one switch       450 ohm         83 ohm
+Worst single switch finger                     1.8 kohm        0.84 kohm
+Added between ``rf_in`` and a bb port          14.6 ohm        7.9 ohm
+=============================================  ==============  ==============
+
+The last row takes each switch as 33 ohm and the DC block as 6 ohm. About 5 ohm of the 7.9 ohm are the
+switches' diffusion contacts (185 ohm for each licon in Magic's rules, 11 on a strip), which no wiring
+removes, so the receiver's figures still move by more than 0.1 dB when resistance is extracted.
+
+- The first resistance extraction of the redrawn core did not finish the ``core`` bench at tt within
+  its 10 minutes. signoff keeps only device and capacitor nodes of Magic's network, and the
+  continuous tap strips under the rails and in the rings left dense vss and vdd meshes (5,522
+  resistors on vss, nodes of degree up to 133). Tap islands along the rails, and KLU in the core's
+  configuration, bring the bench to about 80 s a corner (45 s with capacitance only); KLU and the
+  default solver gave the same crossing to six digits.
+- The generator centres a device on its poly, so one with a gate contact at one end only had its
+  diffusion 0.155 um (nfet) or 0.1775 um (pfet) away from the drawn row, which broke via enclosures and
+  m1 spacing. The placement now moves it back.
+- The switch rings first stood 0.25 um apart at the axes (diff/tap.3). They now abut.
+- Magic wants m1 0.03 um beyond a via1 in one direction over the via's whole width, which a 0.23 um
+  source strip does not give. The strips are widened over each via column.
+- With 1.7 um NAND3 pfets the far-side gate contacts ran into pins at fixed heights and LVS failed. The
+  pins now follow the NAND3's width.
+- The north LO routes first ran along the vdd rail, and ``i`` and ``ib`` carried 8.35 fF of wiring
+  against 7.35 fF on ``q`` and ``qb``. With the pins on the diagonal the four lines carry 8.38, 8.37,
+  8.14 and 8.14 fF (C-only extraction), and each crosses an rf spoke of the same width.
+- Magic counts the m4 over the m3 bottom plates as 2.72 pF between ``rf`` and ``rf_in``, in parallel
+  with the 60 pF of MIM. The top plate shields it in silicon, so the extracted DC block reads 4.5 %
+  high.
+- The extraction puts 86 fF of wiring on ``rf`` (84 fF on the first drawing), 25.6 fF on each gate
+  (12 fF) and 470 fF from ``rf_in`` to the substrate (478 fF).
+
+The first drawing (one slice turned four ways):
 
 - The generator's own well around a 6 um p dummy reached below the drawn row well and left an
   nwell.2a notch. The drawn well was lowered.
