@@ -37,13 +37,37 @@ LO divider and mixer core
   ten corners) lowered the crossing but left it at 0.30 vdd at ff_hot_lv and 0.40 vdd at ss_cold_hv,
   and 1.47 um pfets left no handover above 0.3 V at any corner.
 - On the redrawn core with resistance extracted (``core`` bench, scratch copies outside CI), the
-  crossing as a fraction of vdd followed the stage ratios more than the NAND3. A weak ``drive2``
-  pull-down (inv2 n 2.5 um) and a weak inv1 p put the cold corners 0.05 vdd below the hot ones; a
-  stronger inv2 (4 um) turned that round. The cell now has a 2.1 um stack, 1.5 um NAND3 pfets, inv1 p
-  at 1.7 um and inv3 n at 16.8 um, which keep the crossing between 0.40 and 0.42 vdd at all ten corners.
+  crossing as a fraction of vdd followed the stage ratios more than the NAND3. With inv1 p at 1.5 um
+  the cold corners crossed 0.03 vdd below the hot ones, and 0.12 vdd below once inv2's pull-down went
+  from 2.5 to 4 um. A stronger inv1 p (1.7 to 2 um) brings them level, and a wider inv3 n lowers the
+  crossing most at 1.98 V. The cell now has a 2.1 um stack, 1.5 um NAND3 pfets, inv1 p at 1.7 um and
+  inv3 n at 16.8 um, which keep the crossing between 0.40 and 0.42 vdd at all ten corners
+  with resistance extracted (``core`` bench; the locked corners from ``signoff run`` of
+  ``wimnpath_core``, the crossed ones from ``benches/crossed_core.toml``, the C-only column from a
+  scratch copy):
+
+  ============  =======  =========  =========
+  Corner        vdd      C only     With R
+  ============  =======  =========  =========
+  tt            1.80 V   0.635 V    0.723 V
+  ss_cold       1.62 V   0.617 V    0.681 V
+  ss_hot        1.62 V   0.605 V    0.671 V
+  ff_hot        1.98 V   0.711 V    0.830 V
+  ss_cold_hv    1.98 V   0.708 V    0.825 V
+  ff_hot_lv     1.62 V   0.559 V    0.642 V
+  ss_cold_hrc   1.62 V   0.617 V    0.680 V
+  ss_hot_hrc    1.62 V   0.605 V    0.670 V
+  ff_cold_lrc   1.98 V   0.718 V    0.838 V
+  ff_hot_lrc    1.98 V   0.713 V    0.831 V
+  ============  =======  =========  =========
+
+  The gates cross 0.06 to 0.12 V higher with resistance. The gate lines slow both gate edges by a fifth
+  or more (at ss_hot the rise goes from 107 to 128 ps and the fall from 59 to 74 ps), and slower
+  edges the same time apart meet higher, so the row is judged on the resistance extraction.
 - A crossing that is a fixed fraction of vdd is the limit of this chain. With the worst 1.98 V corner at
-  0.84 V, the 1.62 V corners cross at 0.64 to 0.68 V, about 0.35 V under the switch threshold, and the
-  gap this leaves costs S11 and gain at ss_hot (figures under Mixer core layout). A crossing that falls
+  0.84 V, the 1.62 V corners cross at 0.64 to 0.68 V, well under the 1.1 V at which a switch starts to
+  conduct at ss (R21), and the gap this leaves costs S11 and gain at ss_hot (figures under Mixer core
+  layout). A crossing that falls
   as a fraction of vdd as the supply rises would take feedback or a supply-dependent skew, which this
   chain does not have.
 - The MIM bottom-plate estimate of the DC block was first 10 % of its capacitance (6 pF on ``rf_in``),
@@ -264,8 +288,8 @@ The core was redrawn after the third review (R29, R32, R37). One slice is drawn 
 quadrant with the RF hub at the origin. It is turned by 180 degrees for the 180 degree slice, and a
 second version, with the start and stop pins swapped in the NAND3 wiring, is mirrored into the 90 and
 270 degree quadrants, so every matched device has vertical poly. Each switch has 12 fingers of 3.75 um,
-contacted at alternate ends, and a dummy finger at each end whose gate sits on the switch's own tap
-ring; the four rings together surround the switch quad. The switch gates are joined by m1 bars along
+each contacted at one end, top and bottom in turn, and a dummy finger at each end whose gate sits on
+the switch's own tap ring. The four rings together surround the switch quad. The switch gates are joined by m1 bars along
 both ends of the fingers and reach the last inverter on an m2 strap, and every driver stage drives the
 next on m1 and m2. The NAND3's start and stop pins lie on the quadrant's diagonal, so that the LO lines
 have equal lengths in both slice versions and run at the same distance from the rails and rings. The
@@ -293,8 +317,9 @@ removes, so the receiver's figures still move by more than 0.1 dB when resistanc
   its 10 minutes. signoff keeps only device and capacitor nodes of Magic's network, and the
   continuous tap strips under the rails and in the rings left dense vss and vdd meshes (5,522
   resistors on vss, nodes of degree up to 133). Tap islands along the rails, and KLU in the core's
-  configuration, bring the bench to about 80 s a corner (45 s with capacitance only); KLU and the
-  default solver gave the same crossing to six digits.
+  configuration, bring the bench to 79 s at tt (23 s with capacitance only and KLU, 44 s with the
+  default solver). KLU and the default solver gave the same crossing to six digits (0.811617 and 0.811618 V on
+  an intermediate drawing).
 - The generator centres a device on its poly, so one with a gate contact at one end only had its
   diffusion 0.155 um (nfet) or 0.1775 um (pfet) away from the drawn row, which broke via enclosures and
   m1 spacing. The placement now moves it back.
@@ -311,6 +336,27 @@ removes, so the receiver's figures still move by more than 0.1 dB when resistanc
   high.
 - The extraction puts 86 fF of wiring on ``rf`` (84 fF on the first drawing), 25.6 fF on each gate
   (12 fF) and 470 fF from ``rf_in`` to the substrate (478 fF).
+- ``rx`` in the 1 MHz mode on the redrawn core, with capacitance only and with resistance, from
+  scratch copies of ``signoff/wimnpath.toml`` outside CI (the copy with resistance also uses KLU, and
+  took 17 minutes at ss_hot and 27 minutes at tt against 5 and 9 minutes):
+
+  ============  ==============  ==============  ==============  ==============
+  Figure        tt, C           tt, RC          ss_hot, C       ss_hot, RC
+  ============  ==============  ==============  ==============  ==============
+  Gain          29.24 dB        28.48 dB        25.95 dB        25.13 dB
+  S11           -10.43 dB       -9.99 dB        -8.05 dB        -7.10 dB
+  Zin           57.5 - j33.0    66.8 - j34.7    87.8 - j42.8    100.7 - j48.1
+  Bandwidth     929.3 kHz       935.8 kHz       1214.2 kHz      1224.7 kHz
+  IR            46.4 dB         50.5 dB         43.3 dB         41.4 dB
+  Wake-up       0.785 us        0.773 us        0.699 us        0.709 us
+  ============  ==============  ==============  ==============  ==============
+
+  Resistance still costs 0.8 dB of gain, and S11 at ss_hot fails with it (-7.10 dB against -8 dB),
+  so the receiver's rows can't rest on the capacitance-only extraction. With capacitance only, S11 at
+  ss_hot fell from -8.88 dB on the first drawing to -8.05 dB, because adjacent gates there now cross
+  at 0.61 V instead of 0.86 V (``core`` bench, C only, ss_hot) and the gap between pulses is wider.
+  A sizing that let the 1.98 V corners cross at 0.88 V (inv1 p 1.75 um, inv3 n 15 um) gave -8.23 dB
+  there, and one at 0.81 V (inv1 p 1.5 um, inv3 n 12 um) gave -8.12 dB.
 
 The first drawing (one slice turned four ways):
 
