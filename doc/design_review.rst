@@ -145,8 +145,8 @@ short runs of single blocks outside the project, our own shortest run that confi
      - serious
      - CI took 178 to 281 CPU-minutes, 90 to 140 minutes on a two-core machine.
      - Wake-up shortened (R18), so the first segment of every ``rx`` run is fitted and ends at 1.2 us
-       (1 MHz mode) or 1.3 us (250 kHz mode), later segments of 0.45 us and 0.9 us, a shorter
-       ``blocker`` bench, faults on the ``stability``, ``core`` and ``sequencer`` benches and the
+       (1 MHz mode) or 1.3 us (250 kHz mode), later segments of 0.25 us and 0.5 us (0.45 us and
+       0.9 us until the third review), a shorter ``blocker`` bench, a ``sleep`` deck that runs once, faults on the ``stability``, ``core`` and ``sequencer`` benches and the
        layout, a model whose receiver run lasts 0.85 us, and the tests and the core's configuration
        run beside the build.
      - CI's ``times`` line and the run-time table of the design notes
