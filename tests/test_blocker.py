@@ -90,16 +90,37 @@ def test_ripple_is_no_signal(tmp_path):
     assert abs(figures["gain_drop_5dbm_db"]) < 0.01
 
 
-def test_unsettled_window_fails(tmp_path):
-    with pytest.raises(MeasureError, match="departs from tone plus offset"):
-        blocker_analyse(tmp_path, drops=NO_DROP, tau=20e-9, offset_tau=20e-9, gap=0.01e-6)
+def test_unsettled_windows_give_no_drop(tmp_path, capsys):
+    figures = blocker_analyse(tmp_path, drops=NO_DROP, tau=20e-9, offset_tau=20e-9, gap=0.01e-6)
+    assert "gain_drop_db" not in figures and "gain_drop_5dbm_db" not in figures
+    assert figures["gain_drop_misfit_pct"] > 2 and figures["gain_drop_5dbm_misfit_pct"] > 2
+    assert capsys.readouterr().err.count("departs from tone plus offset") == 2
 
 
 def test_large_unsettled_offset_is_caught(tmp_path):
     # Offset steps of 0.3 and 0.6 V that are still settling in the read windows
     offsets = ((0.0, 0.0), (0.3, -0.3), (0.6, -0.6))
-    with pytest.raises(MeasureError, match="departs from tone plus offset"):
-        blocker_analyse(tmp_path, drops=NO_DROP, offsets=offsets, tau=20e-9, offset_tau=300e-9, gap=0.01e-6)
+    figures = blocker_analyse(tmp_path, drops=NO_DROP, offsets=offsets, tau=20e-9, offset_tau=300e-9, gap=0.01e-6)
+    assert "gain_drop_db" not in figures and "gain_drop_5dbm_db" not in figures
+
+
+def test_unsettled_level_b_leaves_level_a(tmp_path):
+    # Only the -5 dBm window holds a large offset that is still settling
+    offsets = ((0.0, 0.0), (0.0, 0.0), (0.6, -0.6))
+    figures = blocker_analyse(tmp_path, offsets=offsets, tau=20e-9, offset_tau=300e-9)
+    assert figures["gain_drop_db"] == pytest.approx(0.4, abs=0.01)
+    assert figures["gain_drop_misfit_pct"] < 2
+    assert "gain_drop_5dbm_db" not in figures and "gain_drop_5dbm_q_db" not in figures
+    assert figures["gain_drop_5dbm_misfit_pct"] > 2
+
+
+def test_spur_in_reference_fails(tmp_path):
+    # A 7 MHz spur of 3 mV beside the 32 mV tone, in the window with no blocker only
+    waves = synthetic.blocker_waves(tau=20e-9, offset_tau=20e-9)
+    spur = 3e-3 * np.sin(2 * math.pi * 7e6 * waves["time"]) * (waves["blocker"] == 0)
+    waves["iout"] = waves["iout"] + spur
+    with pytest.raises(MeasureError, match="channel I at blocker EMF 0 V departs from tone plus offset"):
+        blocker_analyse(tmp_path, waves)
 
 
 # RECORDED LEVELS

@@ -53,6 +53,12 @@ def read_windows(data, frequency):
     return windows
 
 
+def misfit_message(fits, misfit, level):
+    worst = max(range(len(fits)), key=lambda number: fits[number][2] / abs(fits[number][0]))
+    return (f"channel {CHANNELS[worst].upper()} at blocker EMF {level:.4g} V departs from tone plus offset by "
+            f"{100 * misfit:.2f} % rms of the tone, more than {100 * MISFIT_LIMIT:.1f} %")
+
+
 def window_for(windows, emf, what):
     found = [number for number, window in enumerate(windows) if abs(window[2] - emf) <= max(0.01 * emf, 1e-6)]
     if len(found) != 1:
@@ -93,15 +99,11 @@ def analyse(data):
     for start, periods, level in windows:
         fits = [measure.tone_fit(time, values, frequency, start, periods, DRIFT_ORDER, HARMONICS)
                 for values in (iout, qout)]
-        for channel, (amplitude, _, misfit) in zip(CHANNELS, fits):
+        for channel, (amplitude, _, _) in zip(CHANNELS, fits):
             if abs(amplitude) < emf / 2:
                 raise MeasureError(f"channel {channel.upper()} shows no wanted tone at blocker EMF {level:.4g} V "
                                    f"(less than unity gain)")
-            misfits.append(misfit / abs(amplitude))
-            if misfits[-1] > MISFIT_LIMIT:
-                raise MeasureError(f"channel {channel.upper()} at blocker EMF {level:.4g} V departs from tone plus "
-                                   f"offset by {100 * misfits[-1]:.2f} % rms of the tone, more than "
-                                   f"{100 * MISFIT_LIMIT:.1f} %")
+        misfits.append(max(misfit / abs(amplitude) for amplitude, _, misfit in fits))
         readings.append(fits)
 
     # DROPS, WORSE CHANNEL
@@ -111,16 +113,25 @@ def analyse(data):
     blocker_emfs = BLOCKER_EMF
     if levels:
         blocker_emfs = {name: available_emf(level) for name, level in zip(BLOCKER_EMF, levels.values())}
-    reference = readings[window_for(windows, 0.0, "no blocker")]
+    free = window_for(windows, 0.0, "no blocker")
+    if misfits[free] > MISFIT_LIMIT:
+        raise MeasureError(misfit_message(readings[free], misfits[free], 0.0))
+    reference = readings[free]
     scale = math.sin(math.pi * frequency * BEAT) / (math.pi * frequency * BEAT)
     weaker = min(abs(amplitude) for amplitude, _, _ in reference) / scale
     figures = {"gain_db": 20 * math.log10(weaker / (emf / 2))}
     for name, blocker_emf in blocker_emfs.items():
-        loaded = readings[window_for(windows, blocker_emf, f"a blocker of {blocker_emf:.4g} V EMF")]
-        drops = {channel: measure.gain_drop_db(abs(free[0]), abs(blocked[0]))
-                 for channel, free, blocked in zip(CHANNELS, reference, loaded)}
-        shift = max(abs(blocked[1][0] - free[1][0]) for free, blocked in zip(reference, loaded))
+        number = window_for(windows, blocker_emf, f"a blocker of {blocker_emf:.4g} V EMF")
         stem = name.removesuffix("_db")
+        figures[f"{stem}_misfit_pct"] = 100 * misfits[number]
+        if misfits[number] > MISFIT_LIMIT:
+            print(f"Note: {misfit_message(readings[number], misfits[number], blocker_emf)}, so its drop is not read",
+                  file=sys.stderr)
+            continue
+        loaded = readings[number]
+        drops = {channel: measure.gain_drop_db(abs(unloaded[0]), abs(blocked[0]))
+                 for channel, unloaded, blocked in zip(CHANNELS, reference, loaded)}
+        shift = max(abs(blocked[1][0] - unloaded[1][0]) for unloaded, blocked in zip(reference, loaded))
         figures[name] = max(drops.values())
         figures |= {f"{stem}_{channel}_db": drop for channel, drop in drops.items()}
         figures[stem.replace("gain_drop", "offset_shift") + "_mv"] = 1e3 * shift
