@@ -7,34 +7,74 @@ XMNE en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 XMPE en en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the n side
 
 * INPUT STAGE
-* Both legs of the splitter take their edges from these two stages, so the I
-* and Q flops switch on one on-chip edge whatever the edge time of clk_lo.
-* Each stage is AC coupled onto a gate that a replica of its own inverter
-* biases at that inverter's threshold. An edge is then taken at the middle of
-* the swing that drives it, and a threshold that moves with temperature can't
-* turn slow edges into a duty error. The stages run from clk_en, which comes
-* three clk_ref cycles before lo_en, because each coupling capacitor needs
-* about 20 ns to settle once its input starts to toggle, and a duty error in
-* that time makes adjacent switch gates overlap.
+* clk_lo is AC coupled onto an inverter that a resistor from its own output
+* biases at its threshold, and a DC-coupled inverter of the same ratio follows
+* it, so its threshold tracks. Both use low-threshold devices: at ss, -40 C,
+* 1.62 V standard devices sit near their thresholds at mid-supply and gave a
+* gain below 1 at 866 MHz. Every stage holds its output high in sleep through
+* a footer and a pull-up.
 XCIN1 in1_gate clk_lo sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, bottom plate on the pin, about 20 times the gate it drives
-XRIN1 in1_gate in1_bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 4 ns with XCIN1
-XMPR1 in1_bias in1_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of MP1IN
-XMNR1 in1_bias in1_bias rep1_stack vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of MN1IN
-XMNR1E rep1_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of MN1INE, no current in sleep
-XMP1IN clk_in_b in1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the n side
-XMN1IN clk_in_b in1_gate in1_stack vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4/2 moved no edge by more than 2 ps
-XMN1INE in1_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MN1IN
-XMP1INE clk_in_b clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds clk_in_b high in sleep
+XRF1 in1_gate s1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm
+XMN1 s1 in1_gate stack1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 16 uA at ss_cold, 110 uA at ff_hot in DC
+XMN1E stack1 clk_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x MN1
+XMP1 s1 in1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near mid-supply at every corner
+XMP1E s1 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s1 high in sleep
 
-XCIN2 in2_gate clk_in_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as XCIN1
-XRIN2 in2_gate in2_bias vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, as XRIN1
-XMPR2 in2_bias in2_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of MP2IN
-XMNR2 in2_bias in2_bias rep2_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of MN2IN
-XMNR2E rep2_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ replica of MN2INE, no current in sleep
-XMP2IN clk_in in2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x the n side
-XMN2IN clk_in in2_gate in2_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong, the pass-gate leg loads it resistively
-XMN2INE in2_stack clk_en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as MN2IN
-XMP2INE clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds clk_in high in sleep
+XMN2 s2 s1 stack2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x MN1
+XMN2E stack2 clk_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x MN2
+XMP2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x MP1
+XMP2E s2 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s2 high in sleep
+
+* DUTY TRIM
+* A second pull-down, whose strength ctl sets, moves the fall of s3 and so the
+* rise of clk_in. With ctl below 0.7 V clk_in sits at 46 to 49 % duty and with
+* ctl at vdd at 51 to 54 %, over the corners and inputs.
+XMN3 s3 s2 stack3 vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ alone, sets the low end of the trim
+XMN3X s3 s2 trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim path
+XMN3S trim3 ctl stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, spreads the trim over 0.7 V to vdd
+XMN3E stack3 clk_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries both paths, and cuts the trim path in sleep with ctl parked high
+XMP3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts 50 % near ctl = 1 V
+XMP3E s3 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s3 high in sleep
+
+XMN4 clk_in s3 stack4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, a sharp clk_in keeps the two splitter legs matched
+XMN4E stack4 clk_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x MN4
+XMP4 clk_in s3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x MN4
+XMP4E clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds clk_in high in sleep
+
+* DUTY LOOP
+* An integrator on ctl holds the average of clk_in at vref. The reference runs
+* through a copy of the clk_in filter, so both leave vdd together when clk_en
+* rises; without the copy the loop wound ctl to a rail in the first
+* nanoseconds and took over 150 ns to recover.
+XRS1 avg1 clk_in vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
+XC1 avg1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 3 ns with XRS1
+XRS2 avg avg1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kohm, light load on XC1
+XC2 avg vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 3 ns with XRS2
+XMPRT ref_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matches XMNRB
+XRT ref_top vref1 vss sky130_fd_pr__res_high_po w=0.35 l=159.4 $ 0.75 % below XRB, see below
+XRB vref1 ref_bot vss sky130_fd_pr__res_high_po w=0.35 l=160.6 $ with XRT, the Thevenin resistance of XRS1
+XMNRB ref_bot clk_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no current in sleep, vref1 then sits at vdd
+XCR1 vref1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ same as XC1
+XRR2 vref vref1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ same as XRS2
+XCR2 vref vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ same as XC2
+
+XMNENB clk_en_b clk_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+XMPENB clk_en_b clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+XMPBT bias_top clk_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no current in sleep
+XRBIAS nbias bias_top vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm
+XMNBD nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches MNT and MNB
+XMNBOFF nbias clk_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the tail and MNB off in sleep
+XCNB nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the loop back while avg and vref settle
+XMNT src nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, same as MNBD
+XMNIP mirror avg src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at ss_cold
+XMNIN amp1 vref src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MNIP
+XMPM mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, a standard pfet left the pair in triode at ss_cold
+XMPA amp1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MPM
+XMPB ctl amp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x MPA at twice its current, no systematic offset
+XMNB ctl nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MNT
+XRZ ctl zero vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, a zero near 25 MHz damps the loop
+XCM zero amp1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
+XMPCTL ctl clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks ctl at vdd in sleep
 
 * CLOCK SPLITTER
 * The true leg starts with a NAND and the complement leg with a pass gate, so
@@ -42,7 +82,9 @@ XMP2INE clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * inverter. Both legs are sized well above the flop load, because the pass
 * gate's delay moves over the corners in proportion to its resistance. Both
 * clocks stop low in sleep, which parks both flops with y precharged and only
-* z to clear.
+* z to clear. While lo_en is low a copy of the pass gate hangs the same load on
+* clk_in, so the duty loop need not trim again when lo_en rises. Without it
+* the I-to-Q spacing moved by 2.5 ps over the first 50 ns of the LO.
 XMPT1 clk_t_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of clk_in and en
 XMPT1E clk_t_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirrors MPC1E on the other leg
 XMNT1 clk_t_b clk_in clk_t_stack vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk_in on top, en settles first
@@ -50,6 +92,10 @@ XMNT1E clk_t_stack en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 
 XMNC1 clk_in en clk_c_b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, sized with MNT1 for the I-to-Q skew
 XMPC1 clk_in en_b clk_c_b vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MNC1
 XMPC1E clk_c_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds clk_c_b high in sleep, mirrors MPT1E
+XMNCD clk_in en_b dummy_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of MNC1, on while lo_en is low
+XMPCD clk_in en dummy_c vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of MPC1
+XMNCDL vss dummy_c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of MNC2
+XMPCDL vdd dummy_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate of MPC2
 
 XMNT2 clk_t clk_t_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 4 fF of flop clock gates
 XMPT2 clk_t clk_t_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the n side
