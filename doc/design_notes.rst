@@ -31,6 +31,45 @@ LO divider and mixer core
   holds only for ``vcm`` at or below 0.53 V, which ``wimn_bias`` keeps (0.3 vdd).
 - The gate rose slowly through the switch threshold at ss_cold (126 ps). The final p-device of the
   driver went from 10 um to 12 um, and the rise is now 105 ps.
+- On the first drawing adjacent gates crossed at 1.15 V at ss, -40 C, 1.98 V (ss_cold_hv), because
+  each slice ended its pulse 10 to 14 ps later than it started the next: the NAND3 output rose through
+  one 0.84 um pfet slower than its stack fell. Wider NAND3 pfets alone (schematic, stack 1.2 um, all
+  ten corners) lowered the crossing but left it at 0.30 vdd at ff_hot_lv and 0.40 vdd at ss_cold_hv,
+  and 1.47 um pfets left no handover above 0.3 V at any corner.
+- On the redrawn core with resistance extracted (``core`` bench, scratch copies outside CI), the
+  crossing as a fraction of vdd followed the stage ratios more than the NAND3. With inv1 p at 1.5 um
+  the cold corners crossed 0.03 vdd below the hot ones, and 0.12 vdd below once inv2's pull-down went
+  from 2.5 to 4 um. A stronger inv1 p (1.7 to 2 um) brings them level, and a wider inv3 n lowers the
+  crossing most at 1.98 V. The cell now has a 2.1 um stack, 1.5 um NAND3 pfets, inv1 p at 1.7 um and
+  inv3 n at 16.8 um, which keep the crossing between 0.40 and 0.42 vdd at all ten corners
+  with resistance extracted (``core`` bench; the locked corners from ``signoff run`` of
+  ``wimnpath_core``, the crossed ones from ``benches/crossed_core.toml``, the C-only column from a
+  scratch copy):
+
+  ============  =======  =========  =========
+  Corner        vdd      C only     With R
+  ============  =======  =========  =========
+  tt            1.80 V   0.635 V    0.723 V
+  ss_cold       1.62 V   0.617 V    0.681 V
+  ss_hot        1.62 V   0.605 V    0.671 V
+  ff_hot        1.98 V   0.711 V    0.830 V
+  ss_cold_hv    1.98 V   0.708 V    0.825 V
+  ff_hot_lv     1.62 V   0.559 V    0.642 V
+  ss_cold_hrc   1.62 V   0.617 V    0.680 V
+  ss_hot_hrc    1.62 V   0.605 V    0.670 V
+  ff_cold_lrc   1.98 V   0.718 V    0.838 V
+  ff_hot_lrc    1.98 V   0.713 V    0.831 V
+  ============  =======  =========  =========
+
+  The gates cross 0.06 to 0.12 V higher with resistance. The gate lines slow both gate edges by a fifth
+  or more (at ss_hot the rise goes from 107 to 128 ps and the fall from 59 to 74 ps), and slower
+  edges the same time apart meet higher, so the row is judged on the resistance extraction.
+- A crossing that is a fixed fraction of vdd is the limit of this chain. With the worst 1.98 V corner at
+  0.84 V, the 1.62 V corners cross at 0.64 to 0.68 V, well under the 1.1 V at which a switch starts to
+  conduct at ss (R21), and the gap this leaves costs S11 and gain at ss_hot (figures under Mixer core
+  layout). A crossing that falls
+  as a fraction of vdd as the supply rises would take feedback or a supply-dependent skew, which this
+  chain does not have.
 - The MIM bottom-plate estimate of the DC block was first 10 % of its capacitance (6 pF on ``rf_in``),
   which took S11 from -10.9 dB to -5.1 dB in a quick estimate with resistive baseband loads. The met3
   plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
@@ -130,8 +169,9 @@ Sequencer
 - The first synthesis used a power-management cell (``lpflow_inputiso1p_1``) as an OR gate, since abc
   may pick any cell of the Liberty. The script excludes the lpflow and probe cells.
 - A transient of the synthesised netlist stopped with "Timestep too small" at a ``clk_ref`` breakpoint,
-  at 27 C and 85 C alike, and Gear, a shunt and KLU did not help. A 50 ps maximum step cures it, so the
-  ``sleep`` bench uses one.
+  at 27 C and 85 C alike, and Gear, a shunt and KLU did not help. A 50 ps maximum step cured it. The
+  ``sleep`` bench later moved to 200 ps with a shorter LO phase (see Simulation and run time), which
+  finishes at every run so far.
 - The first netlist converter dropped underscores, so a Yosys name such as ``_01_`` became ``01``, which
   ngspice can take as ground. The converter now keeps the name, prefixes ``n`` where it does not begin
   with a letter, and refuses names that would merge in ngspice, which ignores case.
@@ -196,7 +236,7 @@ The ``model`` bench makes its parameters at the corner:
 - the TIA's output noise with two noiseless source resistances (200 ohm and 20 kohm), which give its
   input noise voltage and current (``.noise`` without KLU); the run fails if either feedback resistor
   makes no thermal noise;
-- the conductance of each switch over one LO period, from two 20 ns transients of the extracted core
+- the conductance of each switch over one LO period, from two 15 ns transients of the extracted core
   under the schematic divider and the real ``clk_lo`` (340 ps edges, 49.5 % duty), with the baseband
   nodes held 20 mV either side of the TIA's input common mode in alternating signs; the difference of
   the two runs removes the charge that the gates couple in;
@@ -244,6 +284,82 @@ ff_hot      31.34 dB      31.51 dB         -0.17 dB   47.0 - j30.3    16.5 dB
 
 Mixer core layout
 -----------------
+
+The core was redrawn after the third review (R29, R32, R37). One slice is drawn in the upper left
+quadrant with the RF hub at the origin. It is turned by 180 degrees for the 180 degree slice, and a
+second version, with the start and stop pins swapped in the NAND3 wiring, is mirrored into the 90 and
+270 degree quadrants, so every matched device has vertical poly. Each switch has 12 fingers of 3.75 um,
+each contacted at one end, top and bottom in turn, and a dummy finger at each end whose gate sits on
+the switch's own tap ring. The four rings together surround the switch quad. The switch gates are joined by m1 bars along
+both ends of the fingers and reach the last inverter on an m2 strap, and every driver stage drives the
+next on m1 and m2. The NAND3's start and stop pins lie on the quadrant's diagonal, so that the LO lines
+have equal lengths in both slice versions and run at the same distance from the rails and rings. The
+vdd and vss rings carry labels on all four sides. The DC block's bottom plates are one m3 sheet on
+``rf_in``, and its top plates meet a 2.3 um m4 bar below the array, which a 5 um m4 spoke joins to the
+hub. The core measures 98 by 394 um (38,575 um2), of which the DC block takes 98 by 348 um and the
+slices with their rings 42 by 42 um.
+
+Resistance of the first and the redrawn core, from ``signoff extract`` with ``parasitics = "rc"`` and a
+script outside the project that solves the extracted network:
+
+=============================================  ==============  ==============
+Path                                           First drawing   Redrawn
+=============================================  ==============  ==============
+Last inverter to all gates of one switch       450 ohm         83 ohm
+Worst single switch finger                     1.8 kohm        0.84 kohm
+Added between ``rf_in`` and a bb port          14.6 ohm        7.9 ohm
+=============================================  ==============  ==============
+
+The last row takes each switch as 33 ohm and the DC block as 6 ohm. About 5 ohm of the 7.9 ohm are the
+switches' diffusion contacts (185 ohm for each licon in Magic's rules, 11 on a strip), which no wiring
+removes, so the receiver's figures still move by more than 0.1 dB when resistance is extracted.
+
+- The first resistance extraction of the redrawn core did not finish the ``core`` bench at tt within
+  its 10 minutes. signoff keeps only device and capacitor nodes of Magic's network, and the
+  continuous tap strips under the rails and in the rings left dense vss and vdd meshes (5,522
+  resistors on vss, nodes of degree up to 133). Tap islands along the rails, and KLU in the core's
+  configuration, bring the bench to 79 s at tt (23 s with capacitance only and KLU, 44 s with the
+  default solver). KLU and the default solver gave the same crossing to six digits (0.811617 and 0.811618 V on
+  an intermediate drawing).
+- The generator centres a device on its poly, so one with a gate contact at one end only had its
+  diffusion 0.155 um (nfet) or 0.1775 um (pfet) away from the drawn row, which broke via enclosures and
+  m1 spacing. The placement now moves it back.
+- The switch rings first stood 0.25 um apart at the axes (diff/tap.3). They now abut.
+- Magic wants m1 0.03 um beyond a via1 in one direction over the via's whole width, which a 0.23 um
+  source strip does not give. The strips are widened over each via column.
+- With 1.7 um NAND3 pfets the far-side gate contacts ran into pins at fixed heights and LVS failed. The
+  pins now follow the NAND3's width.
+- The north LO routes first ran along the vdd rail, and ``i`` and ``ib`` carried 8.35 fF of wiring
+  against 7.35 fF on ``q`` and ``qb``. With the pins on the diagonal the four lines carry 8.38, 8.37,
+  8.14 and 8.14 fF (C-only extraction), and each crosses an rf spoke of the same width.
+- Magic counts the m4 over the m3 bottom plates as 2.72 pF between ``rf`` and ``rf_in``, in parallel
+  with the 60 pF of MIM. The top plate shields it in silicon, so the extracted DC block reads 4.5 %
+  high.
+- The extraction puts 86 fF of wiring on ``rf`` (84 fF on the first drawing), 25.6 fF on each gate
+  (12 fF) and 470 fF from ``rf_in`` to the substrate (478 fF).
+- ``rx`` in the 1 MHz mode on the redrawn core, with capacitance only and with resistance, from
+  scratch copies of ``signoff/wimnpath.toml`` outside CI (the copy with resistance also uses KLU, and
+  took 17 minutes at ss_hot and 27 minutes at tt against 5 and 9 minutes):
+
+  ============  ==============  ==============  ==============  ==============
+  Figure        tt, C           tt, RC          ss_hot, C       ss_hot, RC
+  ============  ==============  ==============  ==============  ==============
+  Gain          29.24 dB        28.48 dB        25.95 dB        25.13 dB
+  S11           -10.43 dB       -9.99 dB        -8.05 dB        -7.10 dB
+  Zin           57.5 - j33.0    66.8 - j34.7    87.8 - j42.8    100.7 - j48.1
+  Bandwidth     929.3 kHz       935.8 kHz       1214.2 kHz      1224.7 kHz
+  IR            46.4 dB         50.5 dB         43.3 dB         41.4 dB
+  Wake-up       0.785 us        0.773 us        0.699 us        0.709 us
+  ============  ==============  ==============  ==============  ==============
+
+  Resistance still costs 0.8 dB of gain, and S11 at ss_hot fails with it (-7.10 dB against -8 dB),
+  so the receiver's rows can't rest on the capacitance-only extraction. With capacitance only, S11 at
+  ss_hot fell from -8.88 dB on the first drawing to -8.05 dB, because adjacent gates there now cross
+  at 0.61 V instead of 0.86 V (``core`` bench, C only, ss_hot) and the gap between pulses is wider.
+  A sizing that let the 1.98 V corners cross at 0.88 V (inv1 p 1.75 um, inv3 n 15 um) gave -8.23 dB
+  there, and one at 0.81 V (inv1 p 1.5 um, inv3 n 12 um) gave -8.12 dB.
+
+The first drawing (one slice turned four ways):
 
 - The generator's own well around a 6 um p dummy reached below the drawn row well and left an
   nwell.2a notch. The drawn well was lowered.
@@ -311,9 +427,10 @@ Receiver
   corners, so the TIA-only bandwidth is not a safe guide to the receiver's.
 - The wake-up segment of the ``rx`` bench lasted 1.5 us at first, and the output at tt was still
   1.5 dB short of its final value at its end, because the LO starts 0.51 us after ``wake`` and the DC
-  block then takes about 0.45 us to charge. The first segment now lasts 2.0 us, which the limit of
-  2 us needs anyway, and its final value is taken from the I/Q map of the later segments rather than
-  from a fit of its own tail, which the charging of the DC block had distorted.
+  block then takes about 0.45 us to charge. The first segment was made 2.0 us long, which the limit of
+  2 us needs anyway, and its final value was taken from the I/Q map of the later segments rather than
+  from a fit of its own tail, which the charging of the DC block had distorted. Since the TIA start
+  window it ends at 1.2 us again and is fitted (see the next bullet).
 
 - The first segment of every ``rx`` run is fitted from 300 ns after ``lo_en``, so four RF phases
   over-determine the I/Q map. On the same waveforms (``rx``, tt, 1 MHz mode, the first cut's 3.95 us
@@ -321,9 +438,31 @@ Receiver
   three-phase map 46.8 dB, with gain within 0.02 dB and bandwidth within 0.1 %. Moving the fit's start
   from 100 to 600 ns after ``lo_en`` moved image rejection between 41.7 and 43.2 dB and bandwidth
   between 938 and 931 kHz, so the image rejection figure is good to a few dB above 40 dB.
-- Short segments read the 250 kHz bandwidth low. At ff_hot the ``rx`` deck (first segment to 1.3 us,
-  then 0.9 us segments) gave 177.7 kHz, and the same deck with its first segment held to 3.2 us gave
-  179.6 kHz (``rx``, ff_hot, 250 kHz mode, ``t1=3.2u``). The bandwidth is centred with that in mind.
+- The length of the first segment moves the 250 kHz bandwidth, because the tail of the start-up runs
+  into the later segments. At ff_hot the ``rx`` deck (first segment to 1.3 us, then 0.9 us segments)
+  gave 177.7 kHz, and the same deck with its first segment held to 3.2 us gave 179.6 kHz (``rx``,
+  ff_hot, 250 kHz mode, ``t1=3.2u``). With 0.6 us later segments at tt, a first segment to 1.2 us read
+  237.5 kHz and 29.92 dB, and one to 1.3 us read 235.7 kHz and 29.96 dB (``rx``, tt, 250 kHz mode,
+  scratch decks). The bandwidth is centred with that in mind, and the first segment of this mode
+  stays at 1.3 us.
+- The S11 phasors were first taken by resampling the port waveforms at 64 points a period. The port
+  current carries spikes a few picoseconds wide at the switch edges, and each window's grid caught a
+  different part of them. S11 read -10.45 dB with the RF phases at 0, 180, 90 and 270 degrees and
+  -10.28 dB with every phase turned by 45 degrees, which should not move it (``rx``, tt, 1 MHz mode,
+  2.55 us deck). The phasor is now integrated exactly over the straight lines between the simulator's
+  points, over the last 80 LO periods (185 ns) of each segment, and the two runs read -10.40 and
+  -10.35 dB. On the same waveforms the change moved S11 at tt by +0.05 dB in the 1 MHz mode and by
+  -0.06 dB in the 250 kHz mode.
+- The same 45 degree turn moved the 1 MHz bandwidth from 944.2 to 934.6 kHz and image rejection from
+  44.0 to 41.9 dB (``rx``, tt, 1 MHz mode, 2.55 us deck). Each segment's fit leaves 0.1 to 0.3 % of
+  the wanted amplitude, which is the size of the simulator's own error at the default ``reltol``, and
+  at tt the image is only 0.6 to 0.8 % of the wanted signal. The 1 MHz bandwidth is therefore good to
+  about 1 % and image rejection above 40 dB to about 2 dB. Near its limit image rejection reads much
+  more closely, for example 33.8 dB at ss_cold on the 1.95 us deck against 33.4 dB on the 2.55 us
+  deck in CI.
+- Wake-up depends on the RF phase of the first segment, 0.75 us at 0 degrees and 0.83 us at 45 degrees
+  (``rx``, tt, 1 MHz mode, both decks), since the outputs' start-up kick adds to the wanted output or
+  takes from it. The deck keeps 0 degrees, and at ff_hot the figure is 0.96 us against the 2 us limit.
 - The first ``blocker`` bench read the wanted signal at zero IF. Its 1 ns blocker step started the
   20 MHz beat abruptly, and the TIAs answered with a differential kick of about 90 mV that decayed with
   the bandwidth, which the bench took for a slow offset. The blocker now ramps over 100 ns, two beat
@@ -480,9 +619,10 @@ Simulation and run time
 The first cut's CI took 281 CPU-minutes and 45 minutes on a busy eight-core machine (178 CPU-minutes on
 a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mode) and a 6.8 us
 ``blocker`` run. The shorter wake-up lets the first segment end at 1.2 us (1 MHz mode) or 1.3 us
-(250 kHz mode) and be fitted, so the runs now last 2.55 us and 4.0 us. The divider's input stage, the
-TIA start window and the extracted core (112 transistors against 52) raised the cost per simulated
-microsecond at the same time.
+(250 kHz mode) and be fitted, so the runs lasted 2.55 us and 4.0 us in the CI run below (1.95 us and
+2.8 us since, see Shorter receiver runs). The divider's input stage, the TIA start window and the
+extracted core (112 transistors against 52) raised the cost per simulated microsecond at the same
+time.
 
 Run time of the benches in CI (``.ci/run`` on a clean clone of commit f3b2744 with an empty HOME, eight
 cores, each ngspice run on one thread with up to eight at once, nothing else on the machine):
@@ -528,6 +668,212 @@ of the locked rows, so the eight ``rx`` corner runs take every core first, and `
 - Before the model, the flow and the faults were in, CI on commit 6f5d786 took 160.9 CPU-minutes and
   30.4 minutes with two runs outside CI sharing the machine. A looser ``reltol`` would save about a
   third of the ``rx`` time but moves the figures (see above).
+
+Shorter receiver runs
+~~~~~~~~~~~~~~~~~~~~~
+
+The later ``rx`` segments now last 0.25 us in the 1 MHz mode and 0.5 us in the 250 kHz mode, against
+0.45 us and 0.9 us, so the runs last 1.95 us and 2.8 us against 2.55 us and 4.0 us. The first segments
+keep their length (1.2 us and 1.3 us), since ``ready`` rises at 1.14 us in the 1 MHz mode and a
+shorter first segment moves the 250 kHz bandwidth (see Receiver). The ``blocker`` bench reads its
+first window from 1.1 us and leaves 0.3 us after each blocker step, against 1.2 us and 0.4 us, so it
+lasts 4.7 us against 5.0 us.
+
+Both ``rx`` decks ran on the circuits of this commit at tt. The 1 MHz mode ran again with every RF
+phase turned by 45 degrees, which leaves the receiver's figures unchanged and so shows how far each
+figure moves with the simulator's own error. Every figure is read by the present post-script, and the
+2.55 us and 4.0 us decks' S11 as the earlier post-script read it is in brackets:
+
+============================  ================  ================  ================  ================
+``rx``, tt, 1 MHz mode        2.55 us, 0 deg    1.95 us, 0 deg    2.55 us, 45 deg   1.95 us, 45 deg
+============================  ================  ================  ================  ================
+gain                          29.58 dB          29.60 dB          29.60 dB          29.61 dB
+S11                           -10.40 dB         -10.36 dB         -10.35 dB         -10.30 dB
+                              (-10.45 dB)                         (-10.28 dB)
+Zin                           51.0 - j32.0      51.3 - j32.2      51.2 - j32.2      51.5 - j32.5
+bandwidth                     944.2 kHz         936.3 kHz         934.6 kHz         935.9 kHz
+wake-up                       0.750 us          0.752 us          0.831 us          0.830 us
+gain error at ``ready``       -0.085 dB         -0.102 dB         -0.130 dB         -0.122 dB
+image rejection               44.0 dB           41.6 dB           41.9 dB           43.2 dB
+power                         5.636 mW          5.635 mW          5.636 mW          5.634 mW
+map residual                  0.32 %            0.12 %            0.40 %            0.55 %
+settling misfit               0.26 %            0.26 %            0.18 %            0.14 %
+============================  ================  ================  ================  ================
+
+============================  ==============  ==============
+``rx``, tt, 250 kHz mode      4.0 us          2.8 us
+============================  ==============  ==============
+gain                          29.98 dB        30.01 dB
+S11                           -11.33 dB       -11.29 dB
+                              (-11.27 dB)
+Zin                           48.1 - j27.6    48.0 - j27.7
+bandwidth                     234.9 kHz       234.6 kHz
+image rejection               44.1 dB         48.8 dB
+power                         5.636 mW        5.636 mW
+map residual                  0.51 %          0.33 %
+settling misfit               0.07 %          0.06 %
+============================  ==============  ==============
+
+============================  ==============  ==============
+``blocker``, tt               5.0 us          4.7 us
+============================  ==============  ==============
+gain, weaker channel          26.30 dB        26.28 dB
+drop at -10 dBm, I / Q        0.44 / 0.33 dB  0.40 / -0.06 dB
+drop at -5 dBm, I / Q         0.61 / 0.92 dB  0.34 / 0.95 dB
+tone misfit                   1.55 %          1.38 %
+============================  ==============  ==============
+
+- Against the longer decks, gain, S11, wake-up, power and the 250 kHz bandwidth move by less than
+  their rows' resolutions (0.05 dB, 0.05 dB, 0.02 us, 0.02 mW and 0.5 %), and so do both blocker
+  drops in the worse channel (0.44 to 0.40 dB and 0.92 to 0.95 dB).
+- The 1 MHz bandwidth (0.8 % lower) and image rejection (2.4 dB lower) move by more than 0.5 % and
+  1 dB, but by less than the 45 degree turn moves them on the longer deck (see Receiver). The shorter
+  deck's two runs differ by 0.04 % and 1.6 dB.
+- Each channel's blocker drop moves by up to 0.4 dB, and so it does on the 5.0 us run's own
+  waveforms when only the windows are moved: a reference window from 1.1 us raises the I drop at
+  -10 dBm from 0.44 to 0.50 dB, and 0.35 us gaps lower the Q drop at -5 dBm from 0.92 to 0.78 dB.
+  Each window holds one period of the 1 MHz tone, so the drift of the offset under the blocker and
+  the broadband residual reach the tone's amplitude, and a channel's drop is good to only about
+  0.2 dB. Only the worse channel is a row.
+- The S11 window of 185 ns starts 20 ns after the step in a 0.2 us segment, which read S11 0.10 dB
+  higher than the 2.55 us deck (``rx``, tt, 1 MHz mode, a scratch deck of 1.8 us), so the 1 MHz
+  segments stay at 0.25 us.
+
+The shorter decks at the corners where the bandwidth windows are tightest, against the longer decks in
+the CI run of commit f3b2744 on the same circuits:
+
+==========================  ======================  ==============  ==============  ==========
+Bandwidth                   Window                  longer deck     shorter deck    Margin now
+==========================  ======================  ==============  ==============  ==========
+1 MHz mode, ss_cold         at most 1300 kHz        1288.1 kHz      1293.4 kHz      0.5 %
+1 MHz mode, ff_hot          at least 700 kHz        706.8 kHz       708.0 kHz       1.1 %
+250 kHz mode, ss_cold       at most 325 kHz         316.9 kHz       317.3 kHz       2.4 %
+250 kHz mode, ff_hot        at least 175 kHz        178.3 kHz       178.8 kHz       2.2 %
+==========================  ======================  ==============  ==============  ==========
+
+- Every bandwidth moves by less than 0.5 %. The 1 MHz mode at ss_cold keeps only 0.5 % against a
+  reading that is good to about 1 %, on either deck.
+- The other figures of the same runs of the shorter deck are below. ss_hot was not run on it.
+
+  ==========================  ==========  ==========  ================  ==========  ============
+  Shorter deck                Gain        S11         Image rejection   Wake-up     Ready error
+  ==========================  ==========  ==========  ================  ==========  ============
+  1 MHz mode, ss_cold         26.55 dB    -9.43 dB    33.8 dB           0.694 us    -0.04 dB
+  1 MHz mode, ff_hot          31.49 dB    -10.48 dB   50.1 dB           0.959 us    -0.46 dB
+  250 kHz mode, ss_cold       27.04 dB    -10.54 dB
+  250 kHz mode, ff_hot        31.75 dB    -11.40 dB
+  ==========================  ==========  ==========  ================  ==========  ============
+
+Run cost of the same runs (CPU is user plus system time of ``signoff sim ... -j 1``):
+
+=================================  ==============  ==============  ==============
+Run                                Simulated time  Time points     CPU
+=================================  ==============  ==============  ==============
+``rx``, tt, 1 MHz mode, longer     2.55 us         54,459          368 s
+``rx``, tt, 1 MHz mode, shorter    1.95 us         40,051          267 s
+``rx``, tt, 250 kHz mode, longer   4.0 us          89,422          604 s
+``rx``, tt, 250 kHz mode, shorter  2.8 us          60,335          489 s
+``blocker``, tt, longer            5.0 us          115,780         893 s
+``blocker``, tt, shorter           4.7 us          108,570         796 s
+=================================  ==============  ==============  ==============
+
+- The CPU time rose by up to about 20 % when other runs shared the machine, and the longer runs ran
+  on a quieter machine than most of the shorter ones. The number of time points does not depend on
+  the load, and for the two quiet 1 MHz runs it follows the CPU time (0.735 against 0.726). The
+  shorter decks take 0.735 (1 MHz mode), 0.675 (250 kHz mode) and 0.938 (``blocker``) of the longer
+  decks' time points.
+- Applied to the run times of the last CI (the middle of each range in the table above), the nine
+  1 MHz runs give up about 19 CPU-minutes, the four 250 kHz runs about 17 and ``blocker`` about 1,
+  which is 36 CPU-minutes in all (31 to 42 over the ranges). CI would then take about 146 CPU-minutes
+  before the other work adds 10 to 17. With the rx runs shorter, ``sleep`` starts about 130 s earlier,
+  so the wall time on eight cores should fall to about 25 minutes. This is an estimate, since CI was
+  not run.
+- A slower two-core machine took 12 to 15 minutes for each 1 MHz run of the longer deck and
+  24 minutes for a 250 kHz run. By the same ratios the shorter deck's runs would take about 9 to 11
+  and 16 minutes there.
+
+Cheaper sleep and model runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``sleep`` deck simulated its whole transient twice. When a deck holds a ``.meas`` card as well as
+a ``run`` in its control section, ngspice in batch mode runs the analysis once more after the control
+section ends. The three ``.meas`` cards for the enable edges did that, and the second 2.0 us run only
+printed those three figures again. They are now measured in the control section, and the log shows a
+single run. The deck also ends at 1.5 us instead of 2.0 us and reads the sleep current from 1.0 us to
+1.5 us instead of 1.5 us to 2.0 us. The window opens 83 ns after the last ``clk_ref`` edge.
+
+- ``clk_lo`` keeps running in sleep, and i(vdd) swings by some 30 uA either way around an average of
+  0.46 uA. ``meas avg`` uses only the simulator's points inside its window and does not interpolate
+  the ends, so the reading depends on where the points fall. A first try ended at 1.31 us and averaged
+  260 LO periods from 1.0 us. It read 0.4636 uA, but the two halves of its window read 0.4712 and
+  0.4733 uA, both above it. The 0.5 us window read 0.4618 uA with ``meas avg`` when the run
+  ended at 1.5 us and 0.4651 uA when it ended at 1.51 us, because a rounding error moved the points at
+  the window's ends. The deck therefore integrates the charge with ``meas integ``, which interpolates
+  the ends, and both run lengths read 0.46198 uA.
+- The current has settled by 1.0 us. We integrated the points of a full 2.0 us run exactly over whole
+  LO periods. Blocks of 87 periods (0.1 us) from 0.92 us to 1.9 us average 0.456 to 0.470 uA with no
+  trend. The halves of the new window (216 and 217 periods) give 0.4633 and 0.4603 uA, and those of
+  the old window 0.4620 and 0.4598 uA.
+
+The table compares the 2.0 us deck as committed with the new deck, both run with ``signoff sim`` at
+the row's corner on the circuits of this commit. CPU is user plus system time of ``signoff sim ...
+-j 1``, and the two runs of the first CPU row ran side by side on a machine shared with other work.
+
+================================  ==============  ==============
+``sleep``, tt, 1.98 V, 85 C       2.0 us deck     1.5 us deck
+================================  ==============  ==============
+current_ua                        0.46089         0.46198
+vdd_current_ua                    0.46089         0.46198
+iref_current_ua                   5.2e-13         1.7e-09
+entry_charge_nc                   0.017549        0.017549
+entry_peak_ma                     2.5226          2.5226
+time points                       2 x 14,338      11,838
+CPU, side by side                 547 s           246 s
+CPU, other runs                   488 s, 632 s    229 s
+================================  ==============  ==============
+
+- The sleep current moves by 0.24 %, and the entry figures and the enable edges do not move. The
+  246 s run of the new deck read the current with ``meas avg`` (0.46183 uA) and was otherwise the
+  same deck.
+- By time points the new deck costs 0.41 of the old one, and by CPU time 0.42 to 0.45.
+
+The two switch runs of the ``model`` bench took 19.5 s each at tt, a fifth of the bench. They ran to
+the eighth LO period after ``lo_en`` at a 2 ps maximum step, which bounded every step, although the
+bench reads only the sixth period. They now end 10 ps after it and take a 5 ps maximum step. At tt
+the old runs cut at six periods gave every figure to the last digit, and the coarser step moves the
+switch resistance by under 0.02 % at every corner. The bench as committed and the new one ran side
+by side at each corner:
+
+==========  ======================  ==================  ==================  ==============
+Corner      Gain error              Switch resistance   Model Zin, real     CPU
+==========  ======================  ==================  ==================  ==============
+tt          -0.09787 / -0.09780 dB  33.176 / 33.181     50.661 / 50.658     208 / 183 s
+ss_cold     +0.08627 / +0.08632 dB  46.747 / 46.756     65.631 / 65.628     192 / 169 s
+ss_hot      -0.05799 / -0.05806 dB  57.665 / 57.672     73.401 / 73.400     160 / 135 s
+ff_hot      -0.17131 / -0.17111 dB  29.911 / 29.915     47.017 / 47.011     231 / 208 s
+==========  ======================  ==================  ==================  ==============
+
+- The transistor gain, the model's I and Q gains and the feedback resistors' noise share are the same
+  to every digit printed. The model gain and the noise figure move by at most 0.001 dB, S11 by under
+  0.001 dB and the imaginary part of Zin by at most 0.002 ohm.
+- The receiver run takes 170 s of the bench at tt, and we found no safe saving in it. Its steps are
+  set by the truncation error (median 46 ps at tt, and 4 of its 18,100 steps reach the 100 ps bound),
+  so a larger maximum step would not help.
+- A 0.65 us receiver run with the phase step at 0.3 us read the transistor gain at tt 0.16 dB low
+  (29.50 dB against 29.66 dB for a 0.86 us run with the same source line, ``model_rx.sp`` outside
+  the bench), so the step stays at 0.4 us.
+- Ending the 0.85 us run earlier moves the gain by more than 0.03 dB at tt. The bench's own waveforms
+  cut at 0.8 us read -0.036 dB at tt and +0.014 dB at ff_hot against the full run, and cut at 0.75 us
+  -0.045 dB and +0.053 dB. The run keeps its length.
+- The transistor gain is good to about 0.015 dB. The same deck run outside the bench with a 99 ps
+  maximum step or ending at 0.86 us read 29.687 dB and 29.664 dB against 29.672 dB at tt, since the
+  simulator's own error makes the settled outputs wander by about 0.3 mV against a wanted step of
+  96 mV.
+
+Applied to the last CI, ``sleep`` would take about 360 to 390 s against 874 s and give up about
+8 CPU-minutes, and the model bench about 1.6 CPU-minutes over its four corners. CI would then take
+about 136 CPU-minutes before the other work adds 10 to 17, and ``sleep`` would no longer be the
+longest run. This is an estimate, since CI was not run.
 
 Bandwidth window
 ----------------
