@@ -12,8 +12,7 @@ VDD = 1.8
 VON = 1.3
 EDGE = 60e-12           # 0 to vdd
 STEP = 1e-12
-T_EN = 8e-9
-STOP = T_EN + 7 * PERIOD
+STOP = 4e-9
 
 
 def trapezoid(time, starts, stops, edge=EDGE):
@@ -26,14 +25,15 @@ def trapezoid(time, starts, stops, edge=EDGE):
     return values
 
 
-def lo_waves(q_delay=0.0, i_wider=0.0, q_wider=0.0, q_spacing=0.0, qb_spacing=0.0, clk_duty=0.5, lo_en_at=T_EN):
+def lo_waves(q_delay=0.0, i_wider=0.0, q_wider=0.0, q_spacing=0.0, qb_spacing=0.0, clk_duty=0.5, lo_en_low=False,
+             stop=STOP):
     """Columns of lo_mismatch_wave.txt for ideal quadrature gates with the given errors, in seconds.
 
     q_delay moves the 90 and 270 degree pulses later; i_wider and q_wider widen a channel's pulses at both
     ends by half each; q_spacing and qb_spacing move the rising edges of q and qb at the divider outputs.
     """
-    time = np.arange(0, STOP + STEP / 2, STEP)
-    cycles = np.arange(-1, round(STOP / PERIOD) + 2) * PERIOD
+    time = np.arange(0, stop + STEP / 2, STEP)
+    cycles = np.arange(-1, round(stop / PERIOD) + 2) * PERIOD
     columns = {"time": time}
     for phase in (0, 90, 180, 270):
         delay = q_delay if phase in (90, 270) else 0.0
@@ -43,12 +43,17 @@ def lo_waves(q_delay=0.0, i_wider=0.0, q_wider=0.0, q_spacing=0.0, qb_spacing=0.
     for name, offset, shift in (("i", 0.0, 0.0), ("q", 0.25, q_spacing), ("ib", 0.5, 0.0), ("qb", 0.75, qb_spacing)):
         starts = cycles + offset * PERIOD + shift - EDGE / 2
         columns[name] = trapezoid(time, starts, cycles + (offset + 0.5) * PERIOD - EDGE / 2)
-    clk_starts = np.arange(-1, round(2 * STOP / PERIOD) + 2) * PERIOD / 2 - EDGE / 2
-    columns["clk_in"] = trapezoid(time, clk_starts, clk_starts + clk_duty * PERIOD / 2)
-    columns["lo_en"] = np.where(time >= lo_en_at, VDD, 0.0)
+    columns["clk_in"] = clock(time, clk_duty)
+    columns["lo_en"] = np.where(lo_en_low & (time > stop / 2), 0.0, VDD)
     columns["von"] = np.full_like(time, VON)
     columns["vdd"] = np.full_like(time, VDD)
     return columns
+
+
+def clock(time, duty):
+    """clk_in at twice the LO frequency with the given duty cycle."""
+    starts = np.arange(-1, round(2 * time[-1] / PERIOD) + 2) * PERIOD / 2 - EDGE / 2
+    return trapezoid(time, starts, starts + duty * PERIOD / 2)
 
 
 def analyse(folder, waves):
@@ -125,12 +130,18 @@ def test_garbled_file_fails(tmp_path):
     lines = (tmp_path / "lo_mismatch_wave.txt").read_text().split("\n")
     lines[500] = lines[500].replace("e", "x", 1)
     (tmp_path / "lo_mismatch_wave.txt").write_text("\n".join(lines))
-    assert lo_mismatch_post.main(tmp_path) == 1
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_table(tmp_path / "lo_mismatch_wave.txt", lo_mismatch_post.COLUMNS)
 
 
-def test_lo_en_that_never_rises_fails(tmp_path):
-    with pytest.raises(MeasureError, match="lo_en never rises"):
-        analyse(tmp_path, lo_waves(lo_en_at=2 * STOP))
+def test_bench_outside_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert lo_mismatch_post.main([str(tmp_path)]) == 1
+
+
+def test_lo_en_that_falls_fails(tmp_path):
+    with pytest.raises(MeasureError, match="lo_en is not high"):
+        analyse(tmp_path, lo_waves(lo_en_low=True))
 
 
 def test_stuck_gate_fails(tmp_path):
@@ -142,4 +153,48 @@ def test_stuck_gate_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="before the read window ends"):
-        analyse(tmp_path, lo_waves(lo_en_at=STOP - 4 * PERIOD))
+        analyse(tmp_path, lo_waves(stop=lo_mismatch_post.READ_START + 0.9 * PERIOD))
+
+
+# FIRST PART AND HAND-OVER
+
+def test_settled_duty_is_read_before_lo_en(tmp_path):
+    time = np.arange(0, 40e-9, STEP)
+    lo_en_at = 30e-9
+    clk_in = np.where(time < lo_en_at, clock(time, 0.507), clock(time, 0.45))
+    settle = {"time": time, "clk_in": clk_in, "lo_en": np.where(time >= lo_en_at, VDD, 0.0), "vdd": np.full_like(time, VDD)}
+    assert lo_mismatch_post.settled_duty(settle) == pytest.approx(50.7, abs=0.01)
+
+
+@pytest.mark.parametrize("settled", [50.0 - 0.2, 50.0 + 0.2])
+def test_duty_step_between_parts_fails(settled):
+    figures = {"clk_in_duty_pct": 50.0, "image_rejection_db": 40.0}
+    with pytest.raises(MeasureError, match="clk_in duty went from"):
+        lo_mismatch_post.combine(figures, settled, {"xlodiv.ctl": 1.0})
+
+
+def test_hand_over_keeps_the_settled_duty():
+    figures = lo_mismatch_post.combine({"clk_in_duty_pct": 50.05, "image_rejection_db": 40.0}, 50.02,
+                                       {"xlodiv.ctl": 1.07})
+    assert figures["clk_in_duty_pct"] == 50.02
+    assert figures["duty_step_pct"] == pytest.approx(0.03)
+    assert figures["ctl_v"] == 1.07
+
+
+def test_divider_nodes_reach_into_the_flops():
+    nodes = lo_mismatch_post.divider_nodes(lo_mismatch_post.DIVIDER.read_text())
+    assert {"xlodiv.ctl", "xlodiv.in1_gate", "xlodiv.xflop_i.y", "xlodiv.xflop_q.state_pass", "i", "qb"} <= set(nodes)
+    assert not {"vdd", "vss", "clk_lo", "lo_en", "clk_en", "xlodiv.vdd", "xlodiv.xflop_i.clk"} & set(nodes)
+    assert len(nodes) == len(set(nodes))
+
+
+def test_state_with_a_missing_node_fails():
+    log = "state xlodiv.ctl = 1.07\nstate i = 1.8\n"
+    assert lo_mismatch_post.read_state(log, ["xlodiv.ctl", "i"]) == {"xlodiv.ctl": 1.07, "i": 1.8}
+    with pytest.raises(MeasureError, match="no final value of qb"):
+        lo_mismatch_post.read_state(log, ["xlodiv.ctl", "i", "qb"])
+
+
+def test_garbled_state_fails():
+    with pytest.raises(MeasureError, match="printed"):
+        lo_mismatch_post.read_state("state xlodiv.ctl = 1.0x7\n", ["xlodiv.ctl"])

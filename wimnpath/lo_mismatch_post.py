@@ -1,13 +1,23 @@
-"""Figures of the lo_mismatch bench: I/Q timing at the switch gates of the drawn core and the image rejection
-that it implies."""
+"""Command of the lo_mismatch bench: the divider settles its duty loop alone, then drives the drawn core, and
+the I/Q timing at the switch gates gives the image rejection that it implies."""
 
 import math
+import os
+import re
+import shutil
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from wimnpath import measure
 from wimnpath.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTLE_DECK = ROOT / "benches" / "lo_mismatch_settle.sp"
+GATE_DECK = ROOT / "benches" / "lo_mismatch.sp"
+DIVIDER = ROOT / "cells" / "wimn_lodiv.spice"
 
 F_LO = 433e6
 PERIOD = 1 / F_LO
@@ -15,10 +25,20 @@ PHASES = (0, 90, 180, 270)
 COLUMNS = {f"gate{phase}": f"v(xcore.gate{phase})" for phase in PHASES} | {
     "i": "v(i)", "q": "v(q)", "ib": "v(ib)", "qb": "v(qb)", "clk_in": "v(xlodiv.clk_in)",
     "lo_en": "v(lo_en)", "von": "v(von)", "vdd": "v(vdd)"}
-START_PERIODS = 2       # LO periods after lo_en rises before the read starts
-READ_PERIODS = 4        # whole LO periods read
+SETTLE_COLUMNS = {"clk_in": "v(xlodiv.clk_in)", "lo_en": "v(lo_en)", "vdd": "v(vdd)"}
+PORTS = {"clk_lo", "lo_en", "clk_en", "vdd", "vss"}   # driven by the decks' sources
+READ_START = 0.5e-9     # the core's first edges have passed
+READ_PERIODS = 1        # whole LO periods read
 GRID = 1e-12            # resampling step of the conduction waveforms
+SETTLED_WINDOW = 10e-9  # before lo_en rises in the first part, where the settled clk_in duty is read
+DUTY_STEP_LIMIT = 0.1   # percent; larger, the second part did not take over the divider's state
 
+
+class BenchError(Exception):
+    pass
+
+
+# EDGES AND PULSES
 
 def crossings(time, values, level, rising):
     """Times at which values cross level in one direction, by linear interpolation."""
@@ -46,7 +66,7 @@ def pulses(time, values, level, start, stop, name):
 
 def fundamental(time, values, level, start, stop):
     """Complex amplitude at the LO frequency of the gate's overdrive above level, over whole periods."""
-    grid = np.arange(start, stop, GRID)
+    grid = np.linspace(start, stop, round((stop - start) / GRID), endpoint=False)
     overdrive = np.maximum(np.interp(grid, time, values) - level, 0.0)
     return 2 * np.mean(overdrive * np.exp(-2j * math.pi * F_LO * grid))
 
@@ -70,7 +90,7 @@ def spacing_error(time, data, level, start, stop):
         lag = crossings(time, data[second], level, True)
         lead = lead[(lead >= start) & (lead < stop)]
         spacings = [float(lag[lag > edge][0] - edge) for edge in lead if np.any(lag > edge)]
-        if len(spacings) < READ_PERIODS - 1:
+        if len(spacings) < READ_PERIODS:
             raise MeasureError(f"{second} follows {first} on {len(spacings)} edges in the window")
         error = float(np.mean(spacings)) - PERIOD / 4
         if abs(error) > abs(worst):
@@ -78,24 +98,29 @@ def spacing_error(time, data, level, start, stop):
     return worst
 
 
-def duty_cycle(time, values, level, start, stop):
-    """Fraction of the window in which values sits above level, from the edges inside it."""
+def duty_cycle(time, values, level, start, stop, name="clk_in"):
+    """Mean high time over mean period of the whole cycles that start inside the window, in percent."""
     rises = crossings(time, values, level, True)
     falls = crossings(time, values, level, False)
-    rises = rises[(rises >= start) & (rises < stop)]
+    rises = rises[(rises >= start) & (rises <= stop)]
     highs = [float(falls[falls > rise][0] - rise) for rise in rises[:-1] if np.any(falls > rise)]
     if len(highs) < 2:
-        raise MeasureError("clk_in does not toggle in the window")
-    return float(np.mean(highs)) / (float(np.median(np.diff(rises))))
+        raise MeasureError(f"{name} does not toggle in the window")
+    return 100 * float(np.mean(highs)) / float(np.mean(np.diff(rises)))
 
+
+# FIGURES
 
 def analyse(data):
+    """Figures of the second part: I/Q timing at the switch gates and at the divider outputs."""
     time = data["time"]
     vdd = float(np.median(data["vdd"]))
     von = float(np.median(data["von"]))
     if not 0 < von < vdd:
         raise MeasureError(f"the switch's conduction level {von:.3g} V is not between 0 and vdd")
-    start = measure.logic_rise(time, data["lo_en"], vdd, "lo_en") + START_PERIODS * PERIOD
+    if np.any(data["lo_en"] < vdd / 2):
+        raise MeasureError("lo_en is not high throughout the second part")
+    start = READ_START
     stop = start + READ_PERIODS * PERIOD
     if stop > time[-1]:
         raise MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the read window ends at {stop * 1e9:.2f} ns")
@@ -125,13 +150,135 @@ def analyse(data):
         "gain_error_pct": (gain_ratio - 1) * 100,
         "image_rejection_db": image_rejection_db(gain_ratio, phase_error),
         "spacing_error_ps": spacing_error(time, data, vdd / 2, start, stop) * 1e12,
-        "clk_in_duty_pct": duty_cycle(time, data["clk_in"], vdd / 2, start - 2 * PERIOD, stop) * 100,
+        "clk_in_duty_pct": duty_cycle(time, data["clk_in"], vdd / 2, time[0], time[-1]),
     }
 
 
-def main(folder=None):
-    return measure.print_figures("lo_mismatch", "lo_mismatch_wave.txt", COLUMNS, analyse, folder)
+def settled_duty(settle):
+    """clk_in duty in percent before lo_en rises in the first part, where the loop has settled."""
+    time = settle["time"]
+    vdd = float(np.median(settle["vdd"]))
+    enabled = measure.logic_rise(time, settle["lo_en"], vdd, "lo_en")
+    return duty_cycle(time, settle["clk_in"], vdd / 2, enabled - SETTLED_WINDOW, enabled)
+
+
+def divider_nodes(netlist):
+    """Every node of wimn_lodiv, as the decks name it under xlodiv, except the ports that sources drive."""
+    cells = {}
+    for name, ports, body in re.findall(r"^\.subckt (\S+) (.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I):
+        cells[name.lower()] = (ports.lower().split(), [line.split("$")[0].lower().split() for line in body.splitlines()])
+
+    def walk(cell, prefix, outside):
+        ports, lines = cells[cell]
+        nodes = []
+        for words in lines:
+            if not words or words[0].startswith(("*", ".")):
+                continue
+            if words[0].startswith("c"):
+                pins = words[1:3]
+            else:
+                end = next(index for index, word in enumerate(words) if index > 0 and ("=" in word or word in cells or word.startswith("sky130_")))
+                pins = words[1:end]
+                if words[end] in cells:
+                    inner = dict(zip(cells[words[end]][0], [outside.get(pin, prefix + pin) for pin in pins]))
+                    nodes += walk(words[end], f"{prefix}{words[0]}.", inner)
+            nodes += [outside.get(pin, prefix + pin) for pin in pins]
+        return nodes
+
+    top = "wimn_lodiv"
+    if top not in cells:
+        raise BenchError(f"no .subckt {top} in the divider's netlist")
+    outside = {port: port for port in cells[top][0]}
+    found = dict.fromkeys(node for node in walk(top, "xlodiv.", outside) if node not in PORTS)
+    return list(found)
+
+
+def read_state(log, nodes):
+    """Final value of each node of the divider, from the 'state NODE = VALUE' lines of the first part."""
+    state = {}
+    for node, value in re.findall(r"^state (\S+) = (\S+)\s*$", log, re.M):
+        try:
+            state[node] = float(value)
+        except ValueError:
+            raise MeasureError(f"the first part printed '{value}' for {node}") from None
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise MeasureError(f"the first part gave no final value of {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in state.values()):
+        raise MeasureError("the first part's final values hold nan or inf")
+    return state
+
+
+def combine(gate_figures, settled, state):
+    """Figures of one sample. The duty that clk_in had at the end of the first part must carry over into the
+    second, or the loop's state did not."""
+    step = gate_figures["clk_in_duty_pct"] - settled
+    if abs(step) > DUTY_STEP_LIMIT:
+        raise MeasureError(f"clk_in duty went from {settled:.3f} % in the first part to "
+                           f"{gate_figures['clk_in_duty_pct']:.3f} % in the second")
+    return gate_figures | {"clk_in_duty_pct": settled, "duty_step_pct": step, "ctl_v": state["xlodiv.ctl"]}
+
+
+# RUNS
+
+def run_deck(folder, deck, name, nodes=None):
+    """Run a deck in the run folder and return its log; a failed run raises BenchError. The deck's line
+    'foreach node STATE_NODES' gets the list of nodes."""
+    text = deck.read_text()
+    if nodes is not None:
+        text, count = re.subn(r"^foreach node STATE_NODES$", "foreach node " + " ".join(nodes), text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{deck.name} must hold the line 'foreach node STATE_NODES' once")
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {deck.name} ({name}.log): {failed[:3] or result.returncode}")
+    return log
+
+
+def simulate(folder):
+    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
+        source = os.environ.get(variable)
+        if not source or not Path(source).is_file():
+            raise BenchError(f"${variable} does not name a file ({source!r}); run this through signoff")
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+    shutil.copyfile(DIVIDER, folder / "wimn_lodiv.spice")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+
+    nodes = divider_nodes(DIVIDER.read_text())
+    log = run_deck(folder, SETTLE_DECK, "lo_settle", nodes)
+    state = read_state(log, nodes)
+    lines = "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
+    (folder / "lo_mismatch_state.spice").write_text(lines)
+    run_deck(folder, GATE_DECK, "lo_mismatch")
+    return state
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if not folder.is_dir():
+        print(f"lo_mismatch bench: run folder {folder} does not exist", file=sys.stderr)
+        return 1
+    try:
+        state = simulate(folder)
+        settled = settled_duty(measure.read_table(folder / "lo_settle_wave.txt", SETTLE_COLUMNS))
+        figures = combine(analyse(measure.read_table(folder / "lo_mismatch_wave.txt", COLUMNS)), settled, state)
+        wrong = [name for name, value in figures.items() if not math.isfinite(value)]
+        if wrong:
+            raise MeasureError(f"{', '.join(wrong)} is not finite")
+    except (BenchError, MeasureError) as error:
+        print(f"lo_mismatch bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]))
+    sys.exit(main())

@@ -1,0 +1,51 @@
+wimnpath LO mismatch, first part: the divider alone settles its duty loop at the minimum clk_lo swing
+.include header.spice
+.include wimn_lodiv.spice
+
+.param pi=3.14159265358979
+.param lo_amp=0.2
+.param t_en={58/866e6 - 100p}
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vclk clk_src 0 {vdd}
+rclk clk_src clk_en 50
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
+ren en_src lo_en 50
+
+* CLOCK
+* The minimum swing that the pin accepts, from a 50 ohm source. The run ends
+* after 60 whole periods (69.284 ns), where the second part starts its sine,
+* and lo_en rises one LO period before, so the flip-flops are running.
+blo lo_src 0 v={vdd/2 + lo_amp*sin(2*pi*866e6*time)}
+rlo lo_src clk_lo 50
+
+* DEVICE UNDER TEST
+xlodiv clk_lo lo_en clk_en i ib q qb vdd 0 wimn_lodiv
+
+* The loop starts from its settled state at tt and mismatch moves it by up to
+* about 1 % of duty. Every sample of the first 30 seeds lay within 0.06 % of
+* its final duty after 60 ns, where a start from sleep takes about 100 ns.
+.ic v(xlodiv.ctl)=1.07 v(xlodiv.zero)=1.07 v(xlodiv.amp1)=1.18 v(xlodiv.avg1)={vdd/2} v(xlodiv.avg)={vdd/2}
+
+.control
+set num_threads=1
+save all
+tran 2p 69.28406n 0 10p
+rusage time
+
+* DIVIDER STATE
+* Every node of the divider at the last time point, for the second part's
+* .ic. The bench's script puts the node list in place of STATE_NODES.
+foreach node STATE_NODES
+  let value = v({$node})
+  let last = length(value) - 1
+  let final = value[last]
+  echo "state $node = $&final"
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata lo_settle_wave.txt v(xlodiv.clk_in) v(lo_en) v(vdd)
+.endc
+.end
