@@ -4,7 +4,7 @@ wimnpath LO mismatch, first part: the divider alone settles its duty loop at the
 
 .param pi=3.14159265358979
 .param lo_amp=0.2
-.param t_en={58/866e6 - 100p}
+.param t_en=4n
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -15,18 +15,24 @@ ren en_src lo_en 50
 
 * CLOCK
 * The minimum swing that the pin accepts, from a 50 ohm source. The run ends
-* after 60 whole periods (69.284 ns), where the second part starts its sine,
-* and lo_en rises one LO period before, so the flip-flops are running.
+* after 60 whole periods (69.284 ns), where the second part starts its sine.
 blo lo_src 0 v={vdd/2 + lo_amp*sin(2*pi*866e6*time)}
 rlo lo_src clk_lo 50
 
 * DEVICE UNDER TEST
+* The flip-flops run while the loop settles, because their clock load moves
+* the duty of clk_in by about 0.07 %. Each output carries the gates of two
+* NAND3 inputs of the core (7.2 um at 0.15 um).
 xlodiv clk_lo lo_en clk_en i ib q qb vdd 0 wimn_lodiv
+cnand_i i 0 15f
+cnand_ib ib 0 15f
+cnand_q q 0 15f
+cnand_qb qb 0 15f
 
 * The loop starts from its settled state at tt and mismatch moves it by up to
 * about 1 % of duty. Every sample of the first 30 seeds lay within 0.06 % of
 * its final duty after 60 ns, where a start from sleep takes about 100 ns.
-.ic v(xlodiv.ctl)=1.07 v(xlodiv.zero)=1.07 v(xlodiv.amp1)=1.18 v(xlodiv.avg1)={vdd/2} v(xlodiv.avg)={vdd/2}
+.ic v(xlodiv.ctl)=0.84 v(xlodiv.zero)=0.85 v(xlodiv.amp1)=1.18 v(xlodiv.avg1)={vdd/2} v(xlodiv.avg)={vdd/2}
 
 .control
 set num_threads=1

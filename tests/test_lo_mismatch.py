@@ -158,12 +158,19 @@ def test_short_run_fails(tmp_path):
 
 # FIRST PART AND HAND-OVER
 
-def test_settled_duty_is_read_before_lo_en(tmp_path):
+def settle_waves(lo_en_at):
     time = np.arange(0, 40e-9, STEP)
-    lo_en_at = 30e-9
-    clk_in = np.where(time < lo_en_at, clock(time, 0.507), clock(time, 0.45))
-    settle = {"time": time, "clk_in": clk_in, "lo_en": np.where(time >= lo_en_at, VDD, 0.0), "vdd": np.full_like(time, VDD)}
-    assert lo_mismatch_post.settled_duty(settle) == pytest.approx(50.7, abs=0.01)
+    clk_in = np.where(time < 25e-9, clock(time, 0.45), clock(time, 0.507))
+    return {"time": time, "clk_in": clk_in, "lo_en": np.where(time >= lo_en_at, VDD, 0.0), "vdd": np.full_like(time, VDD)}
+
+
+def test_settled_duty_is_read_at_the_end():
+    assert lo_mismatch_post.settled_duty(settle_waves(4e-9)) == pytest.approx(50.7, abs=0.01)
+
+
+def test_lo_en_late_in_the_first_part_fails():
+    with pytest.raises(MeasureError, match="lo_en rises inside the window"):
+        lo_mismatch_post.settled_duty(settle_waves(35e-9))
 
 
 @pytest.mark.parametrize("settled", [50.0 - 0.2, 50.0 + 0.2])

@@ -30,7 +30,7 @@ PORTS = {"clk_lo", "lo_en", "clk_en", "vdd", "vss"}   # driven by the decks' sou
 READ_START = 0.5e-9     # the core's first edges have passed
 READ_PERIODS = 1        # whole LO periods read
 GRID = 1e-12            # resampling step of the conduction waveforms
-SETTLED_WINDOW = 10e-9  # before lo_en rises in the first part, where the settled clk_in duty is read
+SETTLED_WINDOW = 10e-9  # end of the first part, where the settled clk_in duty is read
 DUTY_STEP_LIMIT = 0.1   # percent; larger, the second part did not take over the divider's state
 
 
@@ -155,11 +155,14 @@ def analyse(data):
 
 
 def settled_duty(settle):
-    """clk_in duty in percent before lo_en rises in the first part, where the loop has settled."""
+    """clk_in duty in percent at the end of the first part, where the loop has settled with the flip-flops
+    running."""
     time = settle["time"]
     vdd = float(np.median(settle["vdd"]))
-    enabled = measure.logic_rise(time, settle["lo_en"], vdd, "lo_en")
-    return duty_cycle(time, settle["clk_in"], vdd / 2, enabled - SETTLED_WINDOW, enabled)
+    start = time[-1] - SETTLED_WINDOW
+    if measure.logic_rise(time, settle["lo_en"], vdd, "lo_en") > start:
+        raise MeasureError("lo_en rises inside the window where the settled duty is read")
+    return duty_cycle(time, settle["clk_in"], vdd / 2, start, time[-1])
 
 
 def divider_nodes(netlist):
