@@ -27,14 +27,13 @@ XMP2E s2 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 
 * DUTY TRIM
 * A second pull-down, whose strength ctl sets, moves the fall of s3 and so the
-* rise of clk_in. The loop settles ctl at 0.78 to 0.90 V over the corners,
-* and within 0.15 V of that under mismatch, well clear of the trim path's
-* threshold and of the rail.
-XMN3 s3 s2 stack3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ alone, sets the low end of the trim
-XMN3X s3 s2 trim3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim path, at 2 um ctl reached the rail at ss_hot under mismatch
-XMN3S trim3 ctl stack3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, spreads the trim over ctl
-XMN3E stack3 clk_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ carries both paths, and cuts the trim path in sleep with ctl parked high
-XMP3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts 50 % near ctl = 0.85 V
+* rise of clk_in. The loop settles ctl at 1.07 V (tt, ss_cold, ff_hot) and
+* 1.29 V (ss_hot) with a 0.2 V sine.
+XMN3 s3 s2 stack3 vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ alone, sets the low end of the trim
+XMN3X s3 s2 trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim path
+XMN3S trim3 ctl stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, spreads the trim over 0.7 V to vdd
+XMN3E stack3 clk_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries both paths, and cuts the trim path in sleep with ctl parked high
+XMP3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts 50 % near ctl = 1 V
 XMP3E s3 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s3 high in sleep
 
 XMN4 clk_in s3 stack4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, a sharp clk_in keeps the two splitter legs matched
@@ -46,13 +45,12 @@ XMP4E clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 * An integrator on ctl holds the average of clk_in at vref. The reference runs
 * through a copy of the clk_in filter, so both leave vdd together when clk_en
 * rises; without the copy the loop wound ctl to a rail in the first
-* nanoseconds and took over 150 ns to recover. avg sits about 15 mV below the
-* mean of clk_in, so XRT is 0.75 % shorter than XRB and clk_in settles at 50.0
-* to 50.1 % over the corners.
+* nanoseconds and took over 150 ns to recover. With XRT 0.75 % shorter than
+* XRB, clk_in settles at 50.0 to 50.1 % over the corners.
 XRS1 avg1 clk_in vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
 XC1 avg1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 3 ns with XRS1
-XRS2 avg avg1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 4 ns with XC2 and the gate of MNIP
-XC2 avg vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, about a third of the node
+XRS2 avg avg1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 3 ns with XC2 and the gate of MNIP
+XC2 avg vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 XMPRT ref_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matches XMNRB
 XRT ref_top vref1 vss sky130_fd_pr__res_high_po w=0.35 l=159.4 $ 0.75 % below XRB
 XRB vref1 ref_bot vss sky130_fd_pr__res_high_po w=0.35 l=160.6 $ with XRT, the Thevenin resistance of XRS1
@@ -75,8 +73,8 @@ XMPM mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1
 XMPA amp1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MPM
 XMPB ctl amp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x MPA at twice its current, no systematic offset
 XMNB ctl nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MNT
-XRZ ctl zero vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, a zero near 26 MHz damps the loop
-XCM zero amp1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 120 fF, twice the trim strength wants twice the capacitance
+XRZ ctl zero vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, a zero near 25 MHz damps the loop
+XCM zero amp1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF
 XMPCTL ctl clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks ctl at vdd in sleep
 
 * CLOCK SPLITTER
