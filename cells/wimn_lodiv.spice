@@ -27,8 +27,8 @@ XMP2E s2 clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 
 * DUTY TRIM
 * A second pull-down, whose strength ctl sets, moves the fall of s3 and so the
-* rise of clk_in. The loop settles ctl at 1.07 V (tt, ss_cold, ff_hot) and
-* 1.29 V (ss_hot) with a 0.2 V sine.
+* rise of clk_in. With ctl below 0.7 V clk_in sits at 46 to 49 % duty and with
+* ctl at vdd at 51 to 54 %, over the corners and inputs.
 XMN3 s3 s2 stack3 vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ alone, sets the low end of the trim
 XMN3X s3 s2 trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim path
 XMN3S trim3 ctl stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, spreads the trim over 0.7 V to vdd
@@ -45,18 +45,17 @@ XMP4E clk_in clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 * An integrator on ctl holds the average of clk_in at vref. The reference runs
 * through a copy of the clk_in filter, so both leave vdd together when clk_en
 * rises; without the copy the loop wound ctl to a rail in the first
-* nanoseconds and took over 150 ns to recover. With XRT 0.75 % shorter than
-* XRB, clk_in settles at 50.0 to 50.1 % over the corners.
+* nanoseconds and took over 150 ns to recover.
 XRS1 avg1 clk_in vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm
 XC1 avg1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 3 ns with XRS1
-XRS2 avg avg1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 3 ns with XC2 and the gate of MNIP
-XC2 avg vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+XRS2 avg avg1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kohm, light load on XC1
+XC2 avg vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 3 ns with XRS2
 XMPRT ref_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, matches XMNRB
-XRT ref_top vref1 vss sky130_fd_pr__res_high_po w=0.35 l=159.4 $ 0.75 % below XRB
+XRT ref_top vref1 vss sky130_fd_pr__res_high_po w=0.35 l=159.4 $ 0.75 % below XRB, see below
 XRB vref1 ref_bot vss sky130_fd_pr__res_high_po w=0.35 l=160.6 $ with XRT, the Thevenin resistance of XRS1
 XMNRB ref_bot clk_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no current in sleep, vref1 then sits at vdd
 XCR1 vref1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ same as XC1
-XRR2 vref vref1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ same as XRS2
+XRR2 vref vref1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ same as XRS2
 XCR2 vref vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ same as XC2
 
 XMNENB clk_en_b clk_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
@@ -67,8 +66,8 @@ XMNBD nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 p
 XMNBOFF nbias clk_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the tail and MNB off in sleep
 XCNB nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the loop back while avg and vref settle
 XMNT src nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, same as MNBD
-XMNIP mirror avg src vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large for matching, low threshold leaves the tail headroom at ss_cold
-XMNIN amp1 vref src vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as MNIP
+XMNIP mirror avg src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at ss_cold
+XMNIN amp1 vref src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MNIP
 XMPM mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, a standard pfet left the pair in triode at ss_cold
 XMPA amp1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as MPM
 XMPB ctl amp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x MPA at twice its current, no systematic offset
