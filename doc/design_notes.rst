@@ -78,10 +78,168 @@ LO divider and mixer core
 LO input stage
 --------------
 
-The widths below are the mean widths at vdd/2 of the I pulses (0 and 180 degrees) less those of the Q
-pulses (90 and 270 degrees), from a scratch deck of the divider and the core with resistive baseband
-loads, outside the project. About +7 ps reads as balanced, because the gate width at vdd/2 is not the
-conduction width.
+``clk_lo`` is AC coupled (0.1 pF MIM) onto a first inverter that a 40 kohm resistor from its own output
+biases at its threshold. A second inverter of the same p/n ratio follows it DC coupled, so its
+threshold tracks the first one's. Both use low-threshold devices, because standard devices at ss,
+-40 C, 1.62 V sit near their thresholds at mid-supply and gave a gain below one at 866 MHz. A third
+inverter carries a second pull-down whose strength the control voltage ``ctl`` sets, and a driver
+gives ``clk_in``. The duty loop holds the average of ``clk_in`` (two RC sections, 3 ns each) at a
+reference from a resistor divider, which runs through a copy of the same filter. A two-stage
+integrator with lvt devices and a zero (100 kohm, 60 fF) drives ``ctl``. Every stage runs from
+``clk_en`` (the sequencer's ``tia_en``, 187 ns before ``lo_en``). In sleep each stage holds its output
+high, ``ctl`` is parked at vdd and the loop's bias is off. While ``lo_en`` is low a copy of the
+complement leg's pass gate hangs the same load on ``clk_in``, so the loop need not trim again when the
+flip-flops start.
+
+The pin takes:
+
+=====================================  ==============================================================
+Input                                  Range
+=====================================  ==============================================================
+Sine from a 50 ohm source              0.2 V peak at the pin and above (0.15 V checked at every corner)
+Full-swing clock                       10-90 % edges up to 340 ps, duty 49.5 to 50.5 %
+=====================================  ==============================================================
+
+We judged the stage by the ``clk_in`` duty once the loop has settled and by the spacing of the divider
+outputs, in scratch runs of the divider alone from sleep (``clk_en`` at 1 ns, ``lo_en`` at 188 ns,
+outputs loaded with 30 fF, schematic). The spacings are the mean departures from 577.4 ps of the
+rising edge of ``q`` after ``i`` and of ``qb`` after ``ib``, read after ``lo_en``:
+
+==========  ====================  ==============  ===========  ===========  =============
+Corner      Input                 ``clk_in``      i to q       ib to qb     Settled
+                                  duty            (ps)         (ps)         (0.5 %)
+==========  ====================  ==============  ===========  ===========  =============
+tt          sine 0.15 / 0.2 V     50.06 / 50.07   +0.9 / +1.3  +1.0 / +1.2  51 ns
+tt          sine 0.9 V            50.07 %         +1.1         +1.2         51 ns
+tt          clocks (6 cases)      50.05 to 50.07  +0.4 to +1.2 +0.3 to +1.1 51 ns
+ss_cold     sine 0.15 / 0.2 V     50.08 / 50.06   +3.7 / +2.8  +3.2 / +2.4  51 ns
+ss_cold     sine 0.9 V            50.02 %         +1.9         +1.0         51 ns
+ss_cold     clocks (6 cases)      50.00 to 50.02  +0.5 to +1.6 +0.4 to +1.4 51 ns
+ss_hot      sine 0.15 / 0.2 V     50.03 / 50.03   +1.7 / +1.1  +1.2 / +0.8  41 ns
+ss_hot      sine 0.9 V            49.98 %         -1.0         -1.6         41 ns
+ss_hot      clocks (6 cases)      49.96 to 49.99  -2.3 to -0.7 -2.9 to -1.5 41 ns
+ff_hot      sine 0.15 / 0.2 V     50.04 / 50.04   +0.9 / +0.6  +0.5 / +0.9  71 ns
+ff_hot      sine 0.9 V            50.05 %         +0.6         +0.7         71 ns
+ff_hot      clocks (6 cases)      50.03 to 50.06  +0.4 to +0.9 +0.0 to +0.9 41 to 71 ns
+==========  ====================  ==============  ===========  ===========  =============
+
+The clocks are the limited sine of the receiver bench with 60 and 340 ps edges at 49.5, 50 and 50.5 %.
+The last column is the time after ``clk_en`` from which every 10 ns window stays within 0.5 % of 50 %.
+The duty of ``clk_in`` after ``clk_en`` with a 0.2 V sine (10 ns windows, the first from 1 to 11 ns):
+
+==========  =====================================================================================
+Corner      ``clk_in`` duty (%)
+==========  =====================================================================================
+ss_cold     53.07, 51.94, 47.06, 49.80, 50.80, 50.20, 49.83, 50.01, 50.11, 50.06, 50.04, 50.05
+ff_hot      56.27, 51.88, 51.43, 49.75, 48.57, 48.66, 49.29, 49.82, 50.12, 50.24, 50.23, 50.18
+==========  =====================================================================================
+
+With the full-swing clock (340 ps edges, 49.5 %) ss_cold reads 56.20, 53.33, 47.18, 49.46, 51.06, 49.98,
+49.77, 50.12 % and ff_hot 58.16, 52.37, 51.50, 50.34, 49.43, 49.21, 49.43, 49.73, 49.97, 50.11 %. The
+first windows sit high because ``ctl`` starts at vdd.
+
+The stages and the loop draw, before ``lo_en`` with a 0.2 V sine (full-swing clocks in brackets):
+141 uA at tt (134 to 137), 105 uA at ss_cold (114 to 121), 117 uA at ss_hot (119 to 124) and 203 uA
+at ff_hot (162 to 166). The whole divider draws 0.106 uA asleep at tt, 1.98 V, 85 C with ``clk_lo``
+held, against 0.093 uA for the replica-biased stages.
+
+At the switch gates (divider and core, core extracted with resistance, loop settled from sleep,
+0.2 V sine, tt, ``lo_en`` at 188 ns) the widths at vdd/2 are 562.2, 568.4, 561.9 and 552.2 ps, the
+I pulses 1.8 ps wider than the Q pulses. The fundamentals of the overdrive above 0.72 vdd give a Q/I
+gain of -0.37 % and -0.05 degrees, 54.5 dB of image rejection. The 8.8 ps and -9.4 ps departures of
+the Q-to-I gate spacings follow ``q`` to ``ib`` and ``qb`` to ``i`` at the divider, where ``out_b``
+of each flip-flop rises some 10 ps later than its ``out`` (6 to 15 ps over the corners). They widen
+one Q pulse and narrow the other, which moves neither channel's fundamental. The ``core`` bench (``wimnpath_core``, resistance extracted) reads 0.723 V at tt,
+0.683 V at ss_cold, 0.672 V at ss_hot and 0.830 V at ff_hot, within 2 mV of main's, at about 96 s of
+CPU time each.
+
+``rx`` in the 1 MHz mode (``--samples 0``, this tree, and main's tree for ss_cold):
+
+==================  ============  ============  ============  ============
+Figure              tt            tt, main      ss_cold       ss_cold, main
+==================  ============  ============  ============  ============
+Gain                29.18 dB      29.20 dB      25.81 dB      25.70 dB
+Image rejection     50.3 dB       50.1 dB       41.7 dB       31.9 dB
+S11                 -10.31 dB     -10.32 dB     -8.41 dB      -8.44 dB
+Bandwidth           942.3 kHz     936.9 kHz     1287.5 kHz    1281.2 kHz
+Wake-up             0.783 us      0.78 us       0.551 us      0.535 us
+Power               5.94 mW       5.94 mW       4.68 mW       4.58 mW
+==================  ============  ============  ============  ============
+
+The ``rx`` deck steps at 100 ps. In a copy of it at ss_cold that saves ``clk_in``, the duty read
+58.6 % just after ``tia_en``, 49.2 % from 150 to 170 ns and 50.0 to 50.4 % from 200 ns on, so the
+loop is still trimming when ``lo_en`` rises there, which is the likely cause of the 16 ns of wake-up.
+
+LO mismatch bench
+~~~~~~~~~~~~~~~~~
+
+``lo_mismatch`` runs on 30 seeds at tt with a 0.2 V sine. The core extracted with resistance costs
+about 1.2 s of CPU time per simulated nanosecond, and the loop needs some 60 ns, so the bench runs in
+two parts. The divider alone first settles its loop from the tt operating values (69.3 ns, flip-flops
+running from 4 ns, each output loaded with the 15 fF of two NAND3 inputs), and prints every node of
+the divider at the last point. The divider and the core then run for 3.5 ns from that state (.ic on
+every node, the sine at the same phase). The divider is instantiated first in both parts, so it draws
+the same mismatch. The script checks that ``clk_in`` keeps its duty across the hand-over within 0.1 %
+(it moved by -0.047 to +0.017 %). The figures are read over one LO period from 0.5 ns:
+
+- phase error, from the fundamentals at 433 MHz of each channel's overdrive above 1.3 V
+  (I = g0 - g180, Q = g90 - g270), in degrees and ps,
+- gain error, the Q/I ratio of those fundamentals less one,
+- image rejection, (1 + 2G cos(phi) + G^2) / (1 - 2G cos(phi) + G^2) with G the Q/I gain and phi
+  the phase error,
+- width error, the mean width at vdd/2 of the I pulses less that of the Q pulses,
+- spacing error, the larger departure of ``i`` to ``q`` and ``ib`` to ``qb`` from 577.4 ps,
+- the settled ``clk_in`` duty and ``ctl`` at the end of the first part.
+
+The baseband nodes are held at 0.54 V, the virtual ground that the TIAs give them. The TIAs would move
+no gate edge and cost more than the core. Results on 30 seeds:
+
+======================  ========  ========  ==========
+Figure                  Mean      Sigma     Worst
+======================  ========  ========  ==========
+Phase error             -0.06 deg 0.30 deg  -0.54 deg
+Phase error             -0.35 ps  1.90 ps   -3.49 ps
+Width error             +0.9 ps   9.9 ps    -24.8 ps
+Gain error              -0.21 %   1.80 %    +4.47 %
+Image rejection         44.0 dB   6.9 dB    33.2 dB
+Spacing error           +0.6 ps   7.5 ps    -20.9 ps
+``clk_in`` duty         50.18 %   0.39 %    51.04 %
+``ctl``                 1.10 V    0.13 V    1.40 V
+======================  ========  ========  ==========
+
+Each sample costs 6.0 s of ngspice CPU time on average (3.3 s for the first part, 2.7 s for the
+second), 180 s for the 30 (``Total analysis time`` in the two logs of each run folder). The row holds
+the LO path alone at 35 dB, 5 dB above the receiver's corner rows, because the image power of every
+other mismatch adds to it. One seed in 30 misses it (33.2 dB). The spread is almost all ``clk_in``
+duty: a duty error widens the I pulses and narrows the Q pulses by the same amount of high time
+(11.5 ps per 1 %), which is a gain error and no phase error.
+
+Design failures met:
+
+- A self-biased stage that clips returns the average of its clipped output, which equals its
+  threshold only at vdd/2. In a scratch run two replica-free inverters like the old ones gave 42.3 %
+  at ss_cold with a 0.3 V sine. The lvt first stage stays close to linear at the minimum swing, the
+  second tracks its threshold, and the loop takes out the rest.
+- Under mismatch the loop itself sets the duty. Its comparison of ``avg`` against ``vref`` is off by
+  7.9 mV (sigma, 10 divider-only seeds at tt, 130 ns runs), about 0.43 % of duty, from its 4/1 input
+  pair and 4/1 mirror. With the doubled trim of the next bullet, an 8/2 pair and 40 kohm in place of
+  160 kohm after the first filter section cut it to 5.6 mV and settled at every corner, while an 8/2
+  pair with 160 kohm, or 2/2 and 4/2 mirror devices, rang at every corner. With the first trim the
+  same 8/2 pair and 40 kohm settled in the divider's own runs, but the ``rx`` run at ss_cold read
+  1300.8 kHz (limit 1300) and a 0.687 us wake-up, so the pair is back at 4/1.
+- At ss_hot the loop sets ``ctl`` at 1.29 V of 1.62 V, and mismatch took it to the rail in 4 of 10
+  seeds (divider alone), where ``clk_in`` stayed at 49.0 to 49.6 %. A trim path of twice the width
+  (with twice the integrator capacitance) kept ``ctl`` at 0.82 to 0.97 V there, but the ``core``
+  bench, which ties ``clk_en`` high and starts from the operating point, then found ``ctl`` at the
+  rail at ss_cold, 58.2 % duty and the flip-flops dividing by three. The trim is back at its first
+  width and the ss_hot case is open.
+- The first form of the mismatch bench carried only the slow nodes into the second part. The stages
+  started from their DC solution, and the first ``clk_in`` pulse put 0.1 V on the first filter
+  node (duty 50.43 % before, 49.69 % after). Every node of the divider is now carried over.
+- With the flip-flops stopped in the first part, their clock load moved ``clk_in`` by about 0.07 %
+  at the hand-over, and 3 of 30 seeds failed the 0.1 % check. They now run from 4 ns.
+
+Earlier design of this stage:
 
 - With the first splitter, the I and Q widths parted as the ``clk_lo`` edges slowed: 0.0 ps at 60 ps
   edges, 16.4 ps at 150 ps and 35.2 ps at 250 ps at tt, and 33.7 ps at 150 ps at ss_cold. The NAND of
