@@ -29,9 +29,10 @@ cnand_ib ib 0 15f
 cnand_q q 0 15f
 cnand_qb qb 0 15f
 
-* The loop starts from its settled state at tt and mismatch moves it by up to
-* about 1 % of duty. Every sample of the first 30 seeds lay within 0.06 % of
-* its final duty after 60 ns, where a start from sleep takes about 100 ns.
+* The loop starts from its settled state at tt, and mismatch moves it by up to
+* about 1 % of duty. In 30 seeds of the divider alone every sample lay within
+* 0.1 % of its duty at 130 ns after 60 ns, where a start from sleep takes
+* about 100 ns.
 .ic v(xlodiv.ctl)=1.07 v(xlodiv.zero)=1.07 v(xlodiv.amp1)=1.18 v(xlodiv.avg1)={vdd/2} v(xlodiv.avg)={vdd/2}
 
 .control

@@ -143,15 +143,28 @@ The stages and the loop draw, before ``lo_en`` with a 0.2 V sine (full-swing clo
 at ff_hot (162 to 166). The whole divider draws 0.106 uA asleep at tt, 1.98 V, 85 C with ``clk_lo``
 held, against 0.093 uA for the replica-biased stages.
 
-At the switch gates (divider and core, core extracted with resistance, loop settled from sleep,
-0.2 V sine, tt, ``lo_en`` at 188 ns) the widths at vdd/2 are 562.2, 568.4, 561.9 and 552.2 ps, the
-I pulses 1.8 ps wider than the Q pulses. The fundamentals of the overdrive above 0.72 vdd give a Q/I
-gain of -0.37 % and -0.05 degrees, 54.5 dB of image rejection. The 8.8 ps and -9.4 ps departures of
-the Q-to-I gate spacings follow ``q`` to ``ib`` and ``qb`` to ``i`` at the divider, where ``out_b``
-of each flip-flop rises some 10 ps later than its ``out`` (6 to 15 ps over the corners). They widen
-one Q pulse and narrow the other, which moves neither channel's fundamental. The ``core`` bench (``wimnpath_core``, resistance extracted) reads 0.723 V at tt,
-0.683 V at ss_cold, 0.672 V at ss_hot and 0.830 V at ff_hot, within 2 mV of main's, at about 96 s of
-CPU time each.
+At the switch gates (divider and core, core extracted with resistance, baseband nodes held at
+0.54 V, loop settled from sleep with a 0.2 V sine, ``lo_en`` at 188 ns, read from two LO periods after ``lo_en`` to 210 ns) we read:
+
+==========  ===========  ==========================  ========  =========  ==========  ==========
+Corner      I less Q     Gate spacing departures     Q/I gain  Phase      Image       Highest
+            width        0-90, 90-180, 180-270,      error     error      rejection   crossing
+                         270-0 (ps)
+==========  ===========  ==========================  ========  =========  ==========  ==========
+tt          +1.8 ps      +0.2, +8.8, +0.4, -9.4      -0.37 %   -0.05 deg  54.5 dB     0.708 V
+ss_cold     +5.5 ps      +1.5, +8.3, +2.2, -12.0     -1.07 %   -0.11 deg  45.3 dB     0.661 V
+ss_hot      +0.8 ps      -0.2, +14.6, -0.3, -14.1    -0.19 %   -0.07 deg  58.8 dB     0.658 V
+ff_hot      +1.0 ps      -0.1, +5.4, +0.3, -5.6      -0.22 %   -0.04 deg  58.7 dB     0.831 V
+==========  ===========  ==========================  ========  =========  ==========  ==========
+
+Widths are taken at vdd/2. The gain and phase come from the fundamentals at 433 MHz of each
+channel's overdrive above 0.72 vdd, and the image rejection from those two. The I-to-Q spacings
+(0-90, 180-270) stay within 2.2 ps. The Q-to-I ones follow ``q`` to ``ib`` and ``qb`` to ``i`` at the
+divider, where ``out_b`` of each flip-flop rises 6 to 15 ps later than its ``out`` over the corners.
+They widen one Q pulse and narrow the other, which moves neither channel's fundamental. The ``core``
+bench (``wimnpath_core``, resistance extracted) reads 0.723 V at tt, 0.683 V at ss_cold, 0.672 V at
+ss_hot and 0.830 V at ff_hot, within 2 mV of main's, at about 96 s of CPU time each. These runs of
+210 ns cost 128 to 239 s of CPU time each.
 
 ``rx`` in the 1 MHz mode (``--samples 0``, this tree, and main's tree for ss_cold):
 
@@ -169,6 +182,10 @@ Power               5.94 mW       5.94 mW       4.68 mW       4.58 mW
 The ``rx`` deck steps at 100 ps. In a copy of it at ss_cold that saves ``clk_in``, the duty read
 58.6 % just after ``tia_en``, 49.2 % from 150 to 170 ns and 50.0 to 50.4 % from 200 ns on, so the
 loop is still trimming when ``lo_en`` rises there, which is the likely cause of the 16 ns of wake-up.
+
+In sleep ``s1`` is held at vdd, so a full-swing ``clk_lo`` that keeps running swings the first
+stage's gates from 1.05 to 2.53 V (divider alone, tt, 340 ps edges), beyond the 1.8 V devices'
+rating. The replica-biased stages did the same (1.05 to 2.48 V). This is open.
 
 LO mismatch bench
 ~~~~~~~~~~~~~~~~~
