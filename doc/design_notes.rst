@@ -102,26 +102,26 @@ Full-swing clock                       10-90 % edges up to 340 ps, duty 49.5 to 
 
 We judged the stage by the ``clk_in`` duty once the loop has settled and by the spacing of the divider
 outputs, in scratch runs of the divider alone from sleep (``clk_en`` at 1 ns, ``lo_en`` at 188 ns,
-outputs loaded with 30 fF, schematic). The spacings are the mean departures from 577.4 ps of the
+outputs loaded with 30 fF, schematic, 16 to 20 s of CPU time each). The spacings are the mean departures from 577.4 ps of the
 rising edge of ``q`` after ``i`` and of ``qb`` after ``ib``, read after ``lo_en``:
 
-==========  ====================  ==============  ===========  ===========  =============
-Corner      Input                 ``clk_in``      i to q       ib to qb     Settled
-                                  duty            (ps)         (ps)         (0.5 %)
-==========  ====================  ==============  ===========  ===========  =============
-tt          sine 0.15 / 0.2 V     50.06 / 50.07   +0.9 / +1.3  +1.0 / +1.2  51 ns
-tt          sine 0.9 V            50.07 %         +1.1         +1.2         51 ns
-tt          clocks (6 cases)      50.05 to 50.07  +0.4 to +1.2 +0.3 to +1.1 51 ns
-ss_cold     sine 0.15 / 0.2 V     50.08 / 50.06   +3.7 / +2.8  +3.2 / +2.4  51 ns
-ss_cold     sine 0.9 V            50.02 %         +1.9         +1.0         51 ns
-ss_cold     clocks (6 cases)      50.00 to 50.02  +0.5 to +1.6 +0.4 to +1.4 51 ns
-ss_hot      sine 0.15 / 0.2 V     50.03 / 50.03   +1.7 / +1.1  +1.2 / +0.8  41 ns
-ss_hot      sine 0.9 V            49.98 %         -1.0         -1.6         41 ns
-ss_hot      clocks (6 cases)      49.96 to 49.99  -2.3 to -0.7 -2.9 to -1.5 41 ns
-ff_hot      sine 0.15 / 0.2 V     50.04 / 50.04   +0.9 / +0.6  +0.5 / +0.9  71 ns
-ff_hot      sine 0.9 V            50.05 %         +0.6         +0.7         71 ns
-ff_hot      clocks (6 cases)      50.03 to 50.06  +0.4 to +0.9 +0.0 to +0.9 41 to 71 ns
-==========  ====================  ==============  ===========  ===========  =============
+=======  =================  ==============  ============  ============  ===========
+Corner   Input              ``clk_in``      i to q        ib to qb      Settled
+                            duty            (ps)          (ps)          (0.5 %)
+=======  =================  ==============  ============  ============  ===========
+tt       sine 0.15 / 0.2 V  50.06 / 50.07   +0.9 / +1.3   +1.0 / +1.2   51 ns
+tt       sine 0.9 V         50.07 %         +1.1          +1.2          51 ns
+tt       clocks (6 cases)   50.05 to 50.07  +0.4 to +1.2  +0.3 to +1.1  51 ns
+ss_cold  sine 0.15 / 0.2 V  50.08 / 50.06   +3.7 / +2.8   +3.2 / +2.4   51 ns
+ss_cold  sine 0.9 V         50.02 %         +1.9          +1.0          51 ns
+ss_cold  clocks (6 cases)   50.00 to 50.02  +0.5 to +1.6  +0.4 to +1.4  51 ns
+ss_hot   sine 0.15 / 0.2 V  50.03 / 50.03   +1.7 / +1.1   +1.2 / +0.8   41 ns
+ss_hot   sine 0.9 V         49.98 %         -1.0          -1.6          41 ns
+ss_hot   clocks (6 cases)   49.96 to 49.99  -2.3 to -0.7  -2.9 to -1.5  41 ns
+ff_hot   sine 0.15 / 0.2 V  50.04 / 50.04   +0.9 / +0.6   +0.5 / +0.9   71 ns
+ff_hot   sine 0.9 V         50.05 %         +0.6          +0.7          71 ns
+ff_hot   clocks (6 cases)   50.03 to 50.06  +0.4 to +0.9  +0.0 to +0.9  41 to 71 ns
+=======  =================  ==============  ============  ============  ===========
 
 The clocks are the limited sine of the receiver bench with 60 and 340 ps edges at 49.5, 50 and 50.5 %.
 The last column is the time after ``clk_en`` from which every 10 ns window stays within 0.5 % of 50 %.
@@ -144,7 +144,8 @@ at ff_hot (162 to 166). The whole divider draws 0.106 uA asleep at tt, 1.98 V, 8
 held, against 0.093 uA for the replica-biased stages.
 
 At the switch gates (divider and core, core extracted with resistance, baseband nodes held at
-0.54 V, loop settled from sleep with a 0.2 V sine, ``lo_en`` at 188 ns, read from two LO periods after ``lo_en`` to 210 ns) we read:
+0.54 V, loop settled from sleep with a 0.2 V sine, ``lo_en`` at 188 ns, read from two LO periods
+after ``lo_en`` to 210 ns) we read:
 
 ==========  ===========  ==========================  ========  =========  ==========  ==========
 Corner      I less Q     Gate spacing departures     Q/I gain  Phase      Image       Highest
@@ -211,18 +212,18 @@ the same mismatch. The script checks that ``clk_in`` keeps its duty across the h
 The baseband nodes are held at 0.54 V, the virtual ground that the TIAs give them. The TIAs would move
 no gate edge and cost more than the core. Results on 30 seeds:
 
-======================  ========  ========  ==========
-Figure                  Mean      Sigma     Worst
-======================  ========  ========  ==========
-Phase error             -0.06 deg 0.30 deg  -0.54 deg
-Phase error             -0.35 ps  1.90 ps   -3.49 ps
-Width error             +0.9 ps   9.9 ps    -24.8 ps
-Gain error              -0.21 %   1.80 %    +4.47 %
-Image rejection         44.0 dB   6.9 dB    33.2 dB
-Spacing error           +0.6 ps   7.5 ps    -20.9 ps
-``clk_in`` duty         50.18 %   0.39 %    51.04 %
-``ctl``                 1.10 V    0.13 V    1.40 V
-======================  ========  ========  ==========
+===============  =========  ========  =========
+Figure           Mean       Sigma     Worst
+===============  =========  ========  =========
+Phase error      -0.06 deg  0.30 deg  -0.54 deg
+Phase error      -0.35 ps   1.90 ps   -3.49 ps
+Width error      +0.9 ps    9.9 ps    -24.8 ps
+Gain error       -0.21 %    1.80 %    +4.47 %
+Image rejection  44.0 dB    6.9 dB    33.2 dB
+Spacing error    +0.6 ps    7.5 ps    -20.9 ps
+``clk_in`` duty  50.18 %    0.39 %    51.04 %
+``ctl``          1.10 V     0.13 V    1.40 V
+===============  =========  ========  =========
 
 Each sample costs 6.0 s of ngspice CPU time on average (3.3 s for the first part, 2.7 s for the
 second), 180 s for the 30 (``Total analysis time`` in the two logs of each run folder). The row holds
