@@ -102,8 +102,9 @@ Full-swing clock                       10-90 % edges up to 340 ps, duty 49.5 to 
 
 We judged the stage by the ``clk_in`` duty once the loop has settled and by the spacing of the divider
 outputs, in scratch runs of the divider alone from sleep (``clk_en`` at 1 ns, ``lo_en`` at 188 ns,
-outputs loaded with 30 fF, schematic, 16 to 20 s of CPU time each). The spacings are the mean departures from 577.4 ps of the
-rising edge of ``q`` after ``i`` and of ``qb`` after ``ib``, read after ``lo_en``:
+outputs loaded with 30 fF, schematic, 16 to 20 s of CPU time each). The spacings are the mean
+departures from 577.4 ps of the rising edge of ``q`` after ``i`` and of ``qb`` after ``ib``, read
+after ``lo_en``:
 
 =======  =================  ==============  ============  ============  ===========
 Corner   Input              ``clk_in``      i to q        ib to qb      Settled
