@@ -159,6 +159,11 @@ ss_hot      +0.8 ps      -0.2, +14.6, -0.3, -14.1    -0.19 %   -0.07 deg  58.8 d
 ff_hot      +1.0 ps      -0.1, +5.4, +0.3, -5.6      -0.22 %   -0.04 deg  58.7 dB     0.831 V
 ==========  ===========  ==========================  ========  =========  ==========  ==========
 
+With the full-swing clock the same runs give +3.0 ps, +0.2, +9.3, +1.1, -10.6 ps, -0.60 %, -0.10 deg
+and 50.0 dB at ss_cold (340 ps edges, 49.5 %), +0.9 ps, -0.8, +10.5, -0.0, -9.6 ps, -0.20 %, -0.10 deg
+and 57.8 dB at ss_cold (60 ps, 50.5 %), and +0.9 ps, +0.1, +5.8, -0.0, -5.9 ps, -0.21 %, -0.04 deg and
+59.3 dB at ff_hot (340 ps, 49.5 %), with the gates crossing at 0.661 to 0.832 V.
+
 Widths are taken at vdd/2. The gain and phase come from the fundamentals at 433 MHz of each
 channel's overdrive above 0.72 vdd, and the image rejection from those two. The I-to-Q spacings
 (0-90, 180-270) stay within 2.2 ps. The Q-to-I ones follow ``q`` to ``ib`` and ``qb`` to ``i`` at the
