@@ -204,7 +204,9 @@ running from 4 ns, each output loaded with the 15 fF of two NAND3 inputs), and p
 the divider at the last point. The divider and the core then run for 3.5 ns from that state (.ic on
 every node, the sine at the same phase). The divider is instantiated first in both parts, so it draws
 the same mismatch. The script checks that ``clk_in`` keeps its duty across the hand-over within 0.1 %
-(it moved by -0.047 to +0.017 %). The figures are read over one LO period from 0.5 ns:
+(it moved by -0.047 to +0.017 %). On seeds 1 to 3 a single run of the divider and the core over the
+same 72.8 ns, outside CI, gave the same figures within 0.02 ps of phase error, 0.35 ps of width error,
+0.2 dB of image rejection and 0.03 % of duty, at 62 s of CPU time per seed. The figures are read over one LO period from 0.5 ns:
 
 - phase error, from the fundamentals at 433 MHz of each channel's overdrive above 1.3 V
   (I = g0 - g180, Q = g90 - g270), in degrees and ps,
