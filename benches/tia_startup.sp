@@ -26,10 +26,14 @@ xbias iref bias_en ibias_i ibias_q vcm vdd 0 wimn_bias
 vbw bw_sel 0 {bw_mode*vdd}
 xtia_i bb0 bb180 out_ip out_in vcm ibias_i tia_en bw_sel vdd 0 wimn_tia
 xtia_q bb90 bb270 out_qp out_qn vcm ibias_q tia_en bw_sel vdd 0 wimn_tia
-xsw0 rf gate0 bb0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw90 rf gate90 bb90 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw180 rf gate180 bb180 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
-xsw270 rf gate270 bb270 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=6 ad=6.525 as=8.7 pd=46.74 ps=62.32
+xsw0 rf gate0 bb0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28
+xsw90 rf gate90 bb90 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28
+xsw180 rf gate180 bb180 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28
+xsw270 rf gate270 bb270 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28
+xswd0 bb0 0 bb0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.2375 as=2.325 pd=8.16 ps=16.24
+xswd90 bb90 0 bb90 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.2375 as=2.325 pd=8.16 ps=16.24
+xswd180 bb180 0 bb180 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.2375 as=2.325 pd=8.16 ps=16.24
+xswd270 bb270 0 bb270 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.2375 as=2.325 pd=8.16 ps=16.24
 xdc_block rf ant sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33
 c_bottom_block ant 0 0.6p
 c_wire_rf rf 0 100f

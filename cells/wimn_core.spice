@@ -9,11 +9,11 @@ Xslice180 q ib lo_en gate180 vdd vss wimn_core_slice
 Xslice270 ib qb lo_en gate270 vdd vss wimn_core_slice
 
 * SWITCHES
-* 12 fingers of 3.75 um, each contacted at one end; bb on the outer strips.
-XMSW0 rf gate0 bb0 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=7.425 as=7.425 pd=48.96 ps=48.96 $ wider than the 78 ohm Rsw budget needs, for S11 with the TIA at tt
-XMSW90 rf gate90 bb90 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=7.425 as=7.425 pd=48.96 ps=48.96 $ same as MSW0
-XMSW180 rf gate180 bb180 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=7.425 as=7.425 pd=48.96 ps=48.96 $ same as MSW0
-XMSW270 rf gate270 bb270 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=7.425 as=7.425 pd=48.96 ps=48.96 $ same as MSW0
+* 16 fingers of 3.75 um, each contacted at one end; bb on the outer strips.
+XMSW0 rf gate0 bb0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28 $ 60 um for S11 at ss_hot with the contacts' and wiring's resistance
+XMSW90 rf gate90 bb90 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28 $ same as MSW0
+XMSW180 rf gate180 bb180 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28 $ same as MSW0
+XMSW270 rf gate270 bb270 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=9.9 as=9.9 pd=65.28 ps=65.28 $ same as MSW0
 
 * Dummy finger at each end of a switch, gate on the tap ring, both sides on bb
 XMSWD0 bb0 vss bb0 vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.2375 as=2.325 pd=8.16 ps=16.24 $ end fingers see the same poly pitch as the inner ones
@@ -40,9 +40,9 @@ XMNE stack_bottom en vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 
 
 * DRIVER
 XMN1 drive1 and_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on and_b
-XMP1 drive1 and_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ delays the gate rise; 1.7 keeps cold and hot crossings within 0.02 V
-XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=6.16 ps=6.16 $ weak n, delays the gate rise; two columns of 1.25
-XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1.566 pd=11.96 ps=11.96 $ two columns of 2.7
-XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=1 ad=4.872 as=4.872 pd=37.08 ps=37.08 $ six columns of 2.8; a fast fall lowers the crossing most at 1.98 V
-XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six columns of 3, rise speed sets the time above the switch threshold
+XMP1 drive1 and_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ delays the gate rise; each 0.1 um moves the crossing by about 0.045 vdd
+XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 nf=1 ad=0.957 as=0.957 pd=7.76 ps=7.76 $ weak n, delays the gate rise; two columns of 1.65
+XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=15.56 ps=15.56 $ two columns of 3.6, scaled with the switch
+XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=1 ad=4.872 as=4.872 pd=37.08 ps=37.08 $ six columns of 2.8; the fall sets the crossing at 1.98 V, ss_cold_hv highest
+XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ six columns of 4, rise speed sets the time above the switch threshold
 .ends wimn_core_slice

@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 PDK_ROOT = "/opt/pdk"
 ZOOM = 3      # magnification of the switch quad
-QUAD = 21.5   # half width of the slices and their rings, um
+QUAD = 22.5   # half width of the slices and their rings, um
 
 
 def main(gds, png, pdk_root=PDK_ROOT):

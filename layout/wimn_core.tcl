@@ -6,10 +6,10 @@ snap internal
 # agree with cells/wimn_core.spice.
 set size [dict create \
     nand_n 2.1 nand_p 1.5 \
-    inv1_n 1.0 inv1_p 1.7 \
-    inv2_n 1.25 inv2_p 2.7 inv2_columns 2 \
-    inv3_n 2.8 inv3_p 3.0 inv3_columns 6 \
-    switch 3.75 switch_fingers 12]
+    inv1_n 1.0 inv1_p 1.65 \
+    inv2_n 1.65 inv2_p 3.6 inv2_columns 2 \
+    inv3_n 2.8 inv3_p 4.0 inv3_columns 6 \
+    switch 3.75 switch_fingers 16]
 
 # HELPERS
 
@@ -94,10 +94,12 @@ set y_vdd [expr {$y_pbot + max([dict get $size inv3_p], [dict get $size inv2_p])
 set y_npad [expr {$y_ntop + 0.275}]
 set y_ppad [expr {$y_pbot - 0.32}]
 
-# switch
-set x_switch -4.015
+# switch, its east end fixed next to the hub
+set fingers [dict get $size switch_fingers]
+set x_switch [expr {-0.655 - 0.24 * ($fingers + 2)}]
 set y_switch 2.745
-set x_strap -8.8      ;# gate strap on m2
+set x_strap -8.8      ;# gate strap on m2 over the driver
+set x_strap_low [expr {$x_switch - 0.24 * ($fingers + 2) - 1.425}]  ;# on m3 beside the switch
 
 # driver columns
 set x_nand -14.6
@@ -121,7 +123,7 @@ proc slice_devices {} {
     set nand_n [dict get $size nand_n]
     set nand_p [dict get $size nand_p]
 
-    # switch of 12 fingers with a dummy finger at each end, in its own ring
+    # switch with a dummy finger at each end, in its own ring
     device switch $nfet [dict get $size switch] [expr {[dict get $size switch_fingers] + 2}] \
         $x_switch $y_switch 0 0 {guard 1 viagl 0 viagr 0 viagt 0 viagb 0}
 
@@ -170,7 +172,7 @@ proc drain_vias {x y1 y2} {
 
 proc draw_slice {cell swapped} {
     global size nfet pfet y_vss y_ntop y_pbot y_vdd y_npad y_ppad x_ring_vss x_ring_vdd x_en
-    global x_switch y_switch x_strap x_nand x_inv1 x_inv2 x_inv3
+    global x_switch y_switch x_strap x_strap_low fingers x_nand x_inv1 x_inv2 x_inv3
     global p_stop p_start y_lo_north x_lo_west
     load $cell
     slice_devices
@@ -184,7 +186,7 @@ proc draw_slice {cell swapped} {
     # Taps are islands along each rail, because a continuous tap strip makes
     # the resistance extraction's substrate network several times larger.
     # The switch ring meets the vss rail at three of them.
-    set straps [list [expr {$x_switch - 3.6}] $x_switch [expr {$x_switch + 3.815}]]
+    set straps [list [expr {$x_switch - 0.24 * ($fingers + 3)}] $x_switch -0.2]
     foreach x [list $x_ring_vss -15.0 -11.4 {*}[lrange $straps 0 1] 0.0] {
         rect psubdiff [expr {$x - 0.45}] 6.05 [expr {$x + 0.45}] 6.55
         rect locali [expr {$x - 0.4}] 6.135 [expr {$x + 0.4}] 6.465
@@ -204,8 +206,7 @@ proc draw_slice {cell swapped} {
 
     # m1 rails with m2 straps, out to the rings
     rect metal1 [expr {$x_ring_vss - 0.5}] [expr {$y_vss - 0.4}] 0.0 [expr {$y_vss + 0.4}]
-    rect metal2 [expr {$x_en + 0.9}] [expr {$y_vss - 0.4}] [expr {$x_strap - 0.5}] [expr {$y_vss + 0.4}]
-    rect metal2 [expr {$x_strap + 0.5}] [expr {$y_vss - 0.4}] 0.0 [expr {$y_vss + 0.4}]
+    rect metal2 [expr {$x_en + 0.9}] [expr {$y_vss - 0.4}] 0.0 [expr {$y_vss + 0.4}]
     rect metal1 [expr {$x_ring_vdd - 0.5}] [expr {$y_vdd - 0.4}] 0.0 [expr {$y_vdd + 0.4}]
     rect metal2 [expr {$x_en + 0.9}] [expr {$y_vdd - 0.4}] 0.0 [expr {$y_vdd + 0.4}]
     foreach {x y} [list $x_ring_vss $y_vss [expr {$x_en + 1.3}] $y_vss -12.5 $y_vss -6.0 $y_vss -2.5 $y_vss \
@@ -313,48 +314,58 @@ proc draw_slice {cell swapped} {
     rect metal1 $x 10.6 [expr {$x_inv3 - 0.145}] 10.96
 
     # SWITCH
-    # Strips 0 to 14 and fingers 0 to 13 from the west. Fingers 0 and 13 are
-    # dummies with their gates on the ring. The odd strips and both end strips
-    # carry bb and the even ones rf. Odd fingers are contacted at the top and
-    # even ones at the bottom, each row joined by an m1 bar out to the strap.
-    set strip0 [expr {$x_switch - 3.36}]
-    set finger0 [expr {$x_switch - 3.12}]
+    # Strips 0 to n + 2 and fingers 0 to n + 1 from the west, for n fingers.
+    # The end fingers are dummies with their gates on the ring. The odd strips
+    # and both end strips carry bb and the even ones rf. Odd fingers are
+    # contacted at the top and even ones at the bottom, each row joined by an
+    # m1 bar out to the strap.
+    set strip0 [expr {$x_switch - 0.24 * ($fingers + 2)}]
+    set finger0 [expr {$strip0 + 0.24}]
     set y_top [expr {$y_switch + 2.15}]
     set y_bottom [expr {$y_switch - 2.15}]
     set y_diff1 [expr {$y_switch - 1.875}]
     set y_diff2 [expr {$y_switch + 1.875}]
-    for {set j 1} {$j <= 12} {incr j} {
+    for {set j 1} {$j <= $fingers} {incr j} {
         set x [expr {$finger0 + 0.48 * $j}]
         rect viali [expr {$x - 0.085}] [expr {($j % 2 ? $y_top : $y_bottom) - 0.085}] \
             [expr {$x + 0.085}] [expr {($j % 2 ? $y_top : $y_bottom) + 0.085}]
     }
-    rect metal1 [expr {$x_strap - 0.2}] [expr {$y_top - 0.115}] [expr {$finger0 + 0.48 * 11 + 0.145}] [expr {$y_top + 0.43}]
-    rect metal1 [expr {$x_strap - 0.2}] [expr {$y_bottom - 0.45}] [expr {$finger0 + 0.48 * 12 + 0.145}] [expr {$y_bottom + 0.115}]
-    via1 $x_strap [expr {$y_top + 0.16}]
-    via1 $x_strap [expr {$y_bottom - 0.17}]
-    rect metal2 [expr {$x_strap - 0.2}] [expr {$y_bottom - 0.33}] [expr {$x_strap + 0.2}] [expr {$y_pbot + [dict get $size inv3_p] - 0.05}]
+    rect metal1 [expr {$x_strap_low - 0.2}] [expr {$y_top - 0.115}] [expr {$finger0 + 0.48 * ($fingers - 1) + 0.145}] [expr {$y_top + 0.43}]
+    rect metal1 [expr {$x_strap_low - 0.2}] [expr {$y_bottom - 0.45}] [expr {$finger0 + 0.48 * $fingers + 0.145}] [expr {$y_bottom + 0.115}]
+
+    # gate strap: m2 down from the last inverter to just above the vss rail,
+    # then m3 west of the switch's own m2 and down to both bars
+    set y_jog 7.05
+    foreach y [list [expr {$y_top + 0.16}] [expr {$y_bottom - 0.17}]] {
+        via1 $x_strap_low $y
+        via2 $x_strap_low $y
+    }
+    via2 $x_strap $y_jog
+    rect metal2 [expr {$x_strap - 0.2}] [expr {$y_jog - 0.2}] [expr {$x_strap + 0.2}] [expr {$y_pbot + [dict get $size inv3_p] - 0.05}]
+    rect metal3 [expr {$x_strap_low - 0.2}] [expr {$y_jog - 0.2}] [expr {$x_strap + 0.2}] [expr {$y_jog + 0.2}]
+    rect metal3 [expr {$x_strap_low - 0.2}] [expr {$y_bottom - 0.37}] [expr {$x_strap_low + 0.2}] [expr {$y_jog + 0.2}]
 
     # dummy gates to the ring
     set x [expr {$finger0}]
     rect locali [expr {$x - 0.085}] [expr {$y_bottom - 0.5}] [expr {$x + 0.085}] $y_bottom
-    set x [expr {$finger0 + 0.48 * 13}]
+    set x [expr {$finger0 + 0.48 * ($fingers + 1)}]
     rect locali [expr {$x - 0.085}] $y_top [expr {$x + 0.085}] [expr {$y_top + 0.5}]
 
     # sources and drains: rf vias in the half next to the hub, bb vias in
     # the outer half
     set y_mid $y_switch
-    for {set k 0} {$k <= 14} {incr k} {
+    for {set k 0} {$k <= $fingers + 2} {incr k} {
         set x [expr {$strip0 + 0.48 * $k}]
-        if {$k % 2 == 0 && $k > 0 && $k < 14} {
+        if {$k % 2 == 0 && $k > 0 && $k < $fingers + 2} {
             drain_vias $x [expr {$y_diff1 + 0.08}] [expr {$y_mid - 0.27}]
         } else {
             drain_vias $x [expr {$y_mid + 0.27}] [expr {$y_diff2 - 0.08}]
         }
     }
     set x_rf1 [expr {$strip0 + 0.48 * 2 - 0.21}]
-    set x_rf2 [expr {$strip0 + 0.48 * 12 + 0.21}]
+    set x_rf2 [expr {$strip0 + 0.48 * $fingers + 0.21}]
     rect metal2 $x_rf1 [expr {$y_diff1 + 0.005}] $x_rf2 [expr {$y_mid - 0.19}]
-    rect metal2 [expr {$strip0 - 0.21}] [expr {$y_mid + 0.19}] [expr {$strip0 + 0.48 * 14 + 0.21}] [expr {$y_diff2}]
+    rect metal2 [expr {$strip0 - 0.21}] [expr {$y_mid + 0.19}] [expr {$strip0 + 0.48 * ($fingers + 2) + 0.21}] [expr {$y_diff2}]
 
     # rf hub: m3 and m4 over the rf half, out to both axes
     rect via2 [expr {$x_rf1 + 0.1}] [expr {$y_diff1 + 0.1}] [expr {$x_rf2 - 0.1}] [expr {$y_mid - 0.29}]
@@ -476,9 +487,9 @@ foreach {name index x_ring} [list vdd 11 $x_ring_vdd vss 12 $x_ring_vss] {
     }
 }
 foreach {name sx sy} {gate0 -1 1 gate90 1 1 gate180 1 -1 gate270 -1 -1} {
-    set x [expr {-$sx * $x_strap}]
+    set x [expr {-$sx * $x_strap_low}]
     set y [expr {$sy * 3.0}]
-    label_at $name metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label_at $name metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 select top cell
