@@ -67,9 +67,34 @@ LO divider and mixer core
 - A crossing that is a fixed fraction of vdd is the limit of this chain. With the worst 1.98 V corner at
   0.84 V, the 1.62 V corners cross at 0.64 to 0.68 V, well under the 1.1 V at which a switch starts to
   conduct at ss (R21), and the gap this leaves costs S11 and gain at ss_hot (figures under Mixer core
-  layout). A crossing that falls
-  as a fraction of vdd as the supply rises would take feedback or a supply-dependent skew, which this
-  chain does not have.
+  layout). A crossing that falls as a fraction of vdd as the supply rises would take feedback or a
+  supply-dependent skew, which this chain does not have.
+- The 60 um switches of the second round load each driver a third more. inv2 (3.3 and 7.2 um) and the
+  inv3 p (24 um) were scaled with the switch, inv3 n stays at 16.8 um and inv1 p went to 1.65 um.
+  Adjacent gates now cross at 0.45 to 0.47 vdd at the 1.98 V corners and at 0.42 to 0.47 vdd at
+  1.62 V (``core`` bench with resistance extracted, the locked corners from ``signoff run`` of
+  ``wimnpath_core``, the crossed ones from ``benches/crossed_core.toml``; the C-only column from a
+  scratch copy):
+
+  ============  =======  =========  =========
+  Corner        vdd      C only     With R
+  ============  =======  =========  =========
+  tt            1.80 V   0.633 V    0.807 V
+  ss_cold       1.62 V   0.536 V    0.696 V
+  ss_hot        1.62 V   0.642 V    0.767 V
+  ff_hot        1.98 V   0.704 V    0.926 V
+  ss_cold_hv    1.98 V   0.689 V    0.917 V
+  ff_hot_lv     1.62 V   0.525 V    0.687 V
+  ss_cold_hrc   1.62 V   0.536 V    0.695 V
+  ss_hot_hrc    1.62 V   0.641 V    0.766 V
+  ff_cold_lrc   1.98 V   0.639 V    0.891 V
+  ff_hot_lrc    1.98 V   0.705 V    0.926 V
+  ============  =======  =========  =========
+
+  The gates cross 0.13 to 0.25 V higher with resistance, about twice the first round's difference,
+  so the row stays on the resistance extraction. The gap between pulses at
+  ss_hot is narrower than on the first-round core (0.767 V against 0.671 V), but S11 depends on it only
+  weakly now (see Mixer core layout).
 - The MIM bottom-plate estimate of the DC block was first 10 % of its capacitance (6 pF on ``rf_in``),
   which took S11 from -10.9 dB to -5.1 dB in a quick estimate with resistive baseband loads. The met3
   plate's capacitance to substrate in the kit's extraction rules (12.4 aF/um2 and 41 aF/um) gives about
@@ -288,16 +313,17 @@ Mixer core layout
 The core was redrawn after the third review (R29, R32, R37). One slice is drawn in the upper left
 quadrant with the RF hub at the origin. It is turned by 180 degrees for the 180 degree slice, and a
 second version, with the start and stop pins swapped in the NAND3 wiring, is mirrored into the 90 and
-270 degree quadrants, so every matched device has vertical poly. Each switch has 12 fingers of 3.75 um,
-each contacted at one end, top and bottom in turn, and a dummy finger at each end whose gate sits on
-the switch's own tap ring. The four rings together surround the switch quad. The switch gates are joined by m1 bars along
-both ends of the fingers and reach the last inverter on an m2 strap, and every driver stage drives the
-next on m1 and m2. The NAND3's start and stop pins lie on the quadrant's diagonal, so that the LO lines
+270 degree quadrants, so every matched device has vertical poly. Each switch has 16 fingers of 3.75 um
+(60 um), each contacted at one end, top and bottom in turn, and a dummy finger at each end whose gate
+sits on the switch's own tap ring. The four rings together surround the switch quad. The switch gates
+are joined by m1 bars along both ends of the fingers. An m3 strap beside the switch joins both bars and
+climbs over the vss rail to the m2 strap of the last inverter, and every driver stage drives the next
+on m1 and m2. The NAND3's start and stop pins lie on the quadrant's diagonal, so that the LO lines
 have equal lengths in both slice versions and run at the same distance from the rails and rings. The
 vdd and vss rings carry labels on all four sides. The DC block's bottom plates are one m3 sheet on
 ``rf_in``, and its top plates meet a 2.3 um m4 bar below the array, which a 5 um m4 spoke joins to the
-hub. The core measures 98 by 394 um (38,575 um2), of which the DC block takes 98 by 348 um and the
-slices with their rings 42 by 42 um.
+hub. The core measures 98 by 396 um (38,771 um2), of which the DC block takes 98 by 348 um and the
+slices with their rings 44 by 44 um.
 
 Resistance of the first and the redrawn core, from ``signoff extract`` with ``parasitics = "rc"`` and a
 script outside the project that solves the extracted network:
@@ -313,6 +339,13 @@ Added between ``rf_in`` and a bb port          14.6 ohm        7.9 ohm
 The last row takes each switch as 33 ohm and the DC block as 6 ohm. About 5 ohm of the 7.9 ohm are the
 switches' diffusion contacts (185 ohm for each licon in Magic's rules, 11 on a strip), which no wiring
 removes, so the receiver's figures still move by more than 0.1 dB when resistance is extracted.
+
+The 60 um switch of the second round has 16 contact strips on each side instead of 12. The same script
+gives 3.2 ohm from the DC block's plates to a switch and 2.5 ohm from the switch to its bb port, against
+4.2 and 3.1 ohm for the 45 um switch, and 64 ohm from the last inverter to all gates of one switch
+instead of 83 ohm. The C-only extraction puts 103 fF of wiring on ``rf``, 30.8 fF on each gate,
+8.53, 8.52, 8.11 and 8.11 fF on ``i``, ``ib``, ``q`` and ``qb``, and 470 fF from ``rf_in`` to the
+substrate.
 
 - The first resistance extraction of the redrawn core did not finish the ``core`` bench at tt within
   its 10 minutes. signoff keeps only device and capacitor nodes of Magic's network, and the
@@ -358,6 +391,71 @@ removes, so the receiver's figures still move by more than 0.1 dB when resistanc
   at 0.61 V instead of 0.86 V (``core`` bench, C only, ss_hot) and the gap between pulses is wider.
   A sizing that let the 1.98 V corners cross at 0.88 V (inv1 p 1.75 um, inv3 n 15 um) gave -8.23 dB
   there, and one at 0.81 V (inv1 p 1.5 um, inv3 n 12 um) gave -8.12 dB.
+
+Input match with resistance extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the second round the switches were widened from 45 to 60 um, so that S11 at ss_hot meets its limit
+with resistance extracted. Widening every switch and the last two driver stages by 4/3 and by 1.5 in
+the extracted netlist of the first round gave -9.21 and -9.44 dB at ss_hot with capacitance only
+(``rx``, 1 MHz mode, scratch decks), against -8.04 dB. We took 4/3, which leaves power for the TIA.
+Each attempt below was measured with ``rx`` at ss_hot in the 1 MHz mode on both extractions, and with
+the ``core`` bench on the resistance extraction:
+
+=======  ==========================================  ========  ========  ======  =======  ======  ======  ==========
+Attempt  Core                                        S11, C    S11, RC   tt      ss_cold  ss_hot  ff_hot  ss_cold_hv
+=======  ==========================================  ========  ========  ======  =======  ======  ======  ==========
+1        a1f730a, 45 um switches                     -8.04 dB  -7.06 dB  0.723   0.681    0.671   0.830   0.825
+2        60 um, inv2 1.65/3.6, inv3 14.4/24          -9.22 dB  -8.56 dB  0.878   0.760    0.843   1.002   0.996
+3        as 2, inv3 n 16.8, inv1 p 1.65              -9.11 dB  -8.45 dB  0.807   0.696    0.767   0.926   0.917
+=======  ==========================================  ========  ========  ======  =======  ======  ======  ==========
+
+Crossings are in volts. Attempt 1's S11 figures are from the present 1.95 us ``rx`` deck (-8.05 and
+-7.10 dB on the older deck). Widths are n/p in um, for the whole stage.
+
+- Attempt 2 met S11 but crossed at 1.002 V at ff_hot and 0.996 V at ss_cold_hv, because the weaker
+  inv3 n, against a load a third larger, ends each pulse later. An inv3 n of 15.6 um gave 0.961 V at
+  ff_hot, 0.959 V at ss_cold_hv and 0.922 V at ff_cold_lrc (S11 -9.27 dB with capacitance only and
+  -8.58 dB with resistance). At 16.8 um ss_cold_hv still crossed at 0.962 V and ss_hot at 0.803 V
+  (S11 -9.11 and -8.49 dB), so inv3 n no longer moves the crossing at ss_cold_hv.
+- inv1 p moves the crossing at every corner by about the same fraction of vdd. With inv3 n at 16.8 um,
+  inv1 p of 1.7, 1.6, 1.5 and 1.3 um gave 0.962, 0.869, 0.762 and 0.496 V at ss_cold_hv, and 1.7, 1.6
+  and 1.5 um gave 0.803, 0.728 and 0.644 V at ss_hot (``core`` bench, the extracted netlist with inv1 p
+  scaled, scratch decks). Attempt 3 takes 1.65 um, which holds the 1.98 V corners near 0.92 V.
+- Within attempts 2 and 3 the ss_hot crossing moved from 0.77 to 0.84 V and S11 with resistance moved
+  by only 0.13 dB. The gain in S11 comes from the switch's lower resistance, and resistance now costs
+  0.66 dB of S11 at ss_hot instead of 0.98 dB.
+
+- ``rx`` on the core of attempt 3 with capacitance only and with resistance, 1 MHz mode, from scratch
+  copies of ``signoff/wimnpath.toml`` outside CI:
+
+  ==========  ============  ============  ============  ============  ============  ============  ============  ============
+  Figure      tt, C         tt, RC        ss_cold, C    ss_cold, RC   ss_hot, C     ss_hot, RC    ff_hot, C     ff_hot, RC
+  ==========  ============  ============  ============  ============  ============  ============  ============  ============
+  Gain        29.81 dB      29.36 dB      26.56 dB      25.95 dB      26.95 dB      26.35 dB      31.99 dB      31.56 dB
+  S11         -10.18 dB     -10.51 dB     -9.39 dB      -8.67 dB      -9.11 dB      -8.45 dB      -9.96 dB      -10.59 dB
+  Zin         48.7 - j32.1  55.5 - j32.5  70.2 - j37.6  77.9 - j40.9  71.8 - j39.2  80.6 - j41.8  41.6 - j29.4  46.7 - j29.7
+  Bandwidth   936.6 kHz     933.9 kHz     1288.2 kHz    1306.7 kHz    1206.0 kHz    1214.6 kHz    703.1 kHz     697.9 kHz
+  IR          44.4 dB       44.7 dB       33.1 dB       34.1 dB       43.5 dB       40.2 dB       47.4 dB       46.3 dB
+  Wake-up     0.807 us      0.750 us      0.670 us      0.530 us      0.716 us      0.706 us      0.918 us      1.024 us
+  Power       6.16 mW       6.15 mW       4.75 mW       4.75 mW       5.18 mW       5.17 mW       7.99 mW       7.98 mW
+  ==========  ============  ============  ============  ============  ============  ============  ============  ============
+
+  In the 250 kHz mode at ss_hot the same runs give 27.26 and 26.58 dB of gain, S11 of -10.04 and
+  -9.24 dB (Zin 68.8 - j34.1 and 77.7 - j36.5 ohm), 302.1 and 304.5 kHz, and 42.5 and 38.8 dB of image
+  rejection, C only and with resistance. Resistance costs 0.4 to 0.7 dB of gain at every corner and
+  0.7 to 0.8 dB of S11 at ss_cold and ss_hot. At tt and ff_hot, where the real part of Zin sits under
+  50 ohm, it improves S11. Power at tt rises from 5.94 to 6.15 mW.
+- The bandwidth row of the 1 MHz mode fails at both ends with resistance extracted, at ss_cold
+  (1306.7 kHz against 1300 kHz) and at ff_hot (697.9 kHz against 700 kHz), and passes with capacitance
+  only. The first-round core with resistance gave 1296.2 kHz at ss_cold (gain 24.88 dB, S11 -7.49 dB,
+  image rejection 30.7 dB, same deck), so the wider switch adds about 0.8 % there. The ratio of the two
+  corners with resistance (1.87) is larger than the window's (1.86), so a new ``Rf`` alone can't centre
+  it, and the TIA must narrow its spread over the corners.
+- The resistance extraction made every ``rx`` run 2.7 to 3.5 times as long: 786, 652, 561 and 815 s
+  of CPU at tt, ss_cold, ss_hot and ff_hot in the 1 MHz mode and 697 s at ss_hot in the 250 kHz mode,
+  against 231, 191, 209, 233 and 247 s with capacitance only. Of the 3,825 resistors that signoff
+  keeps, 2,232 are on vss and 624 on vdd, so the supply and tap networks still dominate the netlist.
 
 The first drawing (one slice turned four ways):
 
