@@ -448,14 +448,18 @@ Crossings are in volts. Attempt 1's S11 figures are from the present 1.95 us ``r
   50 ohm, it improves S11. Power at tt rises from 5.94 to 6.15 mW.
 - The bandwidth row of the 1 MHz mode fails at both ends with resistance extracted, at ss_cold
   (1306.7 kHz against 1300 kHz) and at ff_hot (697.9 kHz against 700 kHz), and passes with capacitance
-  only. The first-round core with resistance gave 1296.2 kHz at ss_cold (gain 24.88 dB, S11 -7.49 dB,
-  image rejection 30.7 dB, same deck), so the wider switch adds about 0.8 % there. The ratio of the two
-  corners with resistance (1.87) is larger than the window's (1.86), so a new ``Rf`` alone can't centre
-  it, and the TIA must narrow its spread over the corners.
+  only. The first-round core with resistance gave 1296.2 kHz at ss_cold and 709.3 kHz at ff_hot on the
+  same deck (gain 24.88 and 30.72 dB, S11 -7.49 and -10.91 dB, image rejection 30.7 and 39.9 dB), so
+  the wider switch widens the spread over the corners by about 2.4 %. The ratio of the two corners
+  with resistance is now 1.87, against 1.86 for the window, so a new ``Rf`` alone can't bring both
+  inside it, and the TIA's spread over the corners must narrow.
 - The resistance extraction made every ``rx`` run 2.7 to 3.5 times as long: 786, 652, 561 and 815 s
   of CPU at tt, ss_cold, ss_hot and ff_hot in the 1 MHz mode and 697 s at ss_hot in the 250 kHz mode,
   against 231, 191, 209, 233 and 247 s with capacitance only. Of the 3,825 resistors that signoff
   keeps, 2,232 are on vss and 624 on vdd, so the supply and tap networks still dominate the netlist.
+- ``signoff run signoff/wimnpath_core.toml -j 1`` ends SIGNOFF PASS in 535 s on one core, with both
+  faults caught. ``lodiv_weak_complement`` gives crossings of 1.57, 1.50 and 1.62 V at tt, ss_hot and
+  ff_hot, and at ss_cold the LO does not hand over in every period, so no figure is printed.
 
 The first drawing (one slice turned four ways):
 
