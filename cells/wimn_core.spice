@@ -43,6 +43,6 @@ XMN1 drive1 and_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 XMP1 drive1 and_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ delays the gate rise; each 0.1 um moves the crossing by about 0.045 vdd
 XMN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 nf=1 ad=0.957 as=0.957 pd=7.76 ps=7.76 $ weak n, delays the gate rise; two columns of 1.65
 XMP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=15.56 ps=15.56 $ two columns of 3.6, scaled with the switch
-XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=1 ad=4.872 as=4.872 pd=37.08 ps=37.08 $ six columns of 2.8; the fall sets the crossing at 1.98 V, ss_cold_hv highest
+XMN3 gate drive2 vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=1 ad=4.872 as=4.872 pd=37.08 ps=37.08 $ six columns of 2.8; at 14.4 um the gates crossed above 1.0 V at ff_hot
 XMP3 gate drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ six columns of 4, rise speed sets the time above the switch threshold
 .ends wimn_core_slice

@@ -417,7 +417,7 @@ Crossings are in volts. Attempt 1's S11 figures are from the present 1.95 us ``r
   inv3 n, against a load a third larger, ends each pulse later. An inv3 n of 15.6 um gave 0.961 V at
   ff_hot, 0.959 V at ss_cold_hv and 0.922 V at ff_cold_lrc (S11 -9.27 dB with capacitance only and
   -8.58 dB with resistance). At 16.8 um ss_cold_hv still crossed at 0.962 V and ss_hot at 0.803 V
-  (S11 -9.11 and -8.49 dB), so inv3 n no longer moves the crossing at ss_cold_hv.
+  (S11 -9.11 and -8.49 dB), so above 15.6 um inv3 n no longer moves the crossing at ss_cold_hv.
 - inv1 p moves the crossing at every corner by about the same fraction of vdd. With inv3 n at 16.8 um,
   inv1 p of 1.7, 1.6, 1.5 and 1.3 um gave 0.962, 0.869, 0.762 and 0.496 V at ss_cold_hv, and 1.7, 1.6
   and 1.5 um gave 0.803, 0.728 and 0.644 V at ss_hot (``core`` bench, the extracted netlist with inv1 p
