@@ -24,7 +24,7 @@ test: setup
 	python3 -m pytest -q tests
 
 signoff: seq layout
-	status=0; for config in signoff/wimnpath.toml signoff/wimnpath_core.toml; do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in signoff/wimnpath.toml signoff/wimnpath_rc.toml signoff/wimnpath_core.toml; do signoff run $$config || status=1; done; exit $$status
 
 ci:
 	bash .ci/run

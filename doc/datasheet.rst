@@ -43,9 +43,10 @@ Pin                                             Direction  Function
 ==============================================  =========  ===========================================================
 ``vdd``, ``vss``                                supply     1.62 to 1.98 V, one domain
 ``rf_in``                                       input      50 ohm antenna port, DC-blocked on chip
-``clk_lo``                                      input      866 MHz LO clock, AC coupled on chip: a CMOS clock or a
-                                                           full-swing sine, edge time (10 to 90 %) at most 340 ps,
-                                                           duty cycle 49.5 to 50.5 %
+``clk_lo``                                      input      866 MHz LO, AC coupled on chip: a sine of at least 0.2 V
+                                                           peak at the pin from 50 ohm, or a CMOS clock with edges
+                                                           (10 to 90 %) of at most 340 ps and a duty cycle of 49.5
+                                                           to 50.5 %; stopped while ``wake`` is low
 ``clk_ref``                                     input      16 MHz sequencer clock, CMOS levels; it must run for at
                                                            least 4 cycles after ``wake`` falls and may stop after that
 ``rst_n``                                       input      asynchronous reset of the sequencer, active low
@@ -63,12 +64,21 @@ wider). The switch conducts only while its gate is about 0.8 V above the baseban
 small change of pulse width into a larger gain error between I and Q. In ``rx`` runs of the first cut at
 tt, 48.5 % gave 25.5 dB, and 49.25 % and 50.75 % gave 30.2 dB and 34.7 dB, against 30 dB.
 
-The input stage of the divider AC couples ``clk_lo`` onto two inverters, each biased at its own threshold
-by a replica, so each edge is taken at the middle of the input swing and slow edges add little duty
-error. Every ``rx`` run therefore uses the slowest accepted edge, 340 ps (that of a plain sine at
-866 MHz), at 49.5 % duty. ``make crossed`` also runs ss_cold at 49.5 and 50.5 % with that edge. The
-input stages run from ``tia_en``, three ``clk_ref`` cycles before ``lo_en``, so their coupling capacitors
-have settled when the first LO pulse arrives.
+The input stage of the divider AC couples ``clk_lo`` onto an inverter that a resistor from its own
+output biases at its threshold, and a DC-coupled inverter of the same ratio follows it. A duty loop
+trims a third stage so that the average of the on-chip clock sits at half the supply, which takes out
+the threshold offsets and the duty error of slow edges. In runs of the divider alone the settled duty
+was 49.96 to 50.08 % at the four corners for sines of 0.15 to 0.9 V peak and for clocks with 60 and
+340 ps edges at 49.5, 50 and 50.5 % (design notes, "LO input stage"). Every ``rx`` run uses the
+slowest accepted edge, 340 ps, at 49.5 % duty, and ``make crossed`` also runs ss_cold at 49.5 and
+50.5 % with that edge. The input stage and its loop run from ``tia_en``, three ``clk_ref`` cycles
+(187 ns) before ``lo_en``, and settle within 0.5 % of duty 41 to 71 ns after it. They draw 105 to
+203 uA over the corners while receiving and nothing in sleep.
+
+In sleep the first stage rests at vdd, so a full-swing ``clk_lo`` left running takes its gates to
+2.5 V (divider alone, tt). ``clk_lo`` must therefore be stopped while ``wake`` is low. A full-swing LO
+started with ``wake`` still does this for the five ``clk_ref`` cycles (about 0.3 us) until ``tia_en``,
+which is an open item.
 
 Operating conditions
 --------------------

@@ -243,7 +243,8 @@ same 72.8 ns, outside CI, gave the same figures within 0.02 ps of phase error, 0
 - the settled ``clk_in`` duty and ``ctl`` at the end of the first part.
 
 The baseband nodes are held at 0.54 V, the virtual ground that the TIAs give them. The TIAs would move
-no gate edge and cost more than the core. Results on 30 seeds:
+no gate edge and cost more than the core. Results on 30 seeds, with the 45 um switches of the first
+redrawn core:
 
 ===============  =========  ========  =========
 Figure           Mean       Sigma     Worst
@@ -264,6 +265,11 @@ the LO path alone at 35 dB, 5 dB above the receiver's corner rows, because the i
 other mismatch adds to it. One seed in 30 misses it (33.2 dB). The spread is almost all ``clk_in``
 duty: a duty error widens the I pulses and narrows the Q pulses by the same amount of high time
 (11.5 ps per 1 %), which is a gain error and no phase error.
+
+On the 60 um core the ``signoff run`` of ``wimnpath_core`` gives a mean image rejection of 43.9 dB
+(sigma 7.2 dB) and the same seed as the worst, 32.1 dB (width error -28.8 ps, gain error +5.0 %,
+``clk_in`` duty 49.53 %). The next worst is 36.9 dB. Phase error has a sigma of 0.35 deg (2.2 ps),
+at worst -0.87 deg, and width error a sigma of 10.0 ps.
 
 Design failures met:
 
@@ -637,12 +643,35 @@ Crossings are in volts. Attempt 1's S11 figures are from the present 1.95 us ``r
   the wider switch widens the spread over the corners by about 2.4 %. The ratio of the two corners
   with resistance is now 1.87, against 1.86 for the window, so a new ``Rf`` alone can't bring both
   inside it, and the TIA's spread over the corners must narrow.
+- With the duty-looped LO input stage merged, ``rx`` in the 1 MHz mode reads (``signoff sim`` of this
+  tree, ``--samples 0``, with resistance from a scratch copy of ``signoff/wimnpath.toml`` with
+  ``parasitics = "rc"`` and KLU):
+
+  ==========  ============  ============  ============  ============  ============  ============
+  Figure      tt, RC        ss_cold, C    ss_cold, RC   ss_hot, RC    ff_hot, C     ff_hot, RC
+  ==========  ============  ============  ============  ============  ============  ============
+  Gain        29.38 dB      26.66 dB      26.08 dB      26.44 dB      31.97 dB      31.46 dB
+  S11         -10.34 dB     -9.28 dB      -8.65 dB      -8.57 dB      -9.98 dB      -10.54 dB
+  Bandwidth   940.7 kHz     1282.6 kHz    1283.4 kHz    1218.2 kHz    712.6 kHz     707.3 kHz
+  IR          43.6 dB       41.5 dB       46.3 dB       42.6 dB       44.2 dB       43.7 dB
+  Wake-up     0.771 us      0.539 us      0.555 us      0.783 us      0.929 us      0.985 us
+  Power       6.16 mW       4.85 mW       4.85 mW       5.23 mW       7.68 mW       7.67 mW
+  CPU         696 s         204 s         588 s         489 s         260 s         783 s
+  ==========  ============  ============  ============  ============  ============  ============
+
+  The 250 kHz mode at ss_hot with resistance gives 26.79 dB, -9.42 dB, 297.9 kHz and 39.4 dB (734 s).
+  Every receiver row is met with resistance at the four corners. The bandwidth at ss_cold and ff_hot
+  moved back inside the window with the new stage, which holds ``clk_in`` at 50 % where the old one
+  passed on the bench's 49.5 %. Resistance still costs 0.5 to 0.6 dB of gain, so the slow corners
+  run on it in CI (``signoff/wimnpath_rc.toml``), and the other receiver runs stay on the
+  capacitance-only core (``rx_capacitance_only`` in ``signoff/pending``).
 - The resistance extraction made every ``rx`` run 2.7 to 3.5 times as long: 786, 652, 561 and 815 s
   of CPU at tt, ss_cold, ss_hot and ff_hot in the 1 MHz mode and 697 s at ss_hot in the 250 kHz mode,
   against 231, 191, 209, 233 and 247 s with capacitance only. Of the 3,825 resistors that signoff
   keeps, 2,232 are on vss and 624 on vdd, so the supply and tap networks still dominate the netlist.
-- ``signoff run signoff/wimnpath_core.toml -j 1`` ends SIGNOFF PASS in 535 s on one core, with both
-  faults caught. ``lodiv_weak_complement`` gives crossings of 1.57, 1.50 and 1.62 V at tt, ss_hot and
+- ``signoff run signoff/wimnpath_core.toml -j 1`` ended SIGNOFF PASS in 535 s on one core, with both
+  faults caught, before the LO mismatch row was added. With it the run ends SIGNOFF OPEN (one of 30
+  seeds under 35 dB, see LO mismatch bench) in 418 s on three cores (764 s of CPU). ``lodiv_weak_complement`` gives crossings of 1.57, 1.50 and 1.62 V at tt, ss_hot and
   ff_hot, and at ss_cold the LO does not hand over in every period, so no figure is printed.
 
 The first drawing (one slice turned four ways):

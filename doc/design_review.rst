@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through the plan and reported only faults they could show. The table keeps each finding with its
 failing case, the fix that the plan took (or why none), and the test or run that covers it now. A second
-reading of the plan added R12 to R15, and a review of the first cut added R16 to R28.
+reading of the plan added R12 to R15, a review of the first cut added R16 to R28, and a review of the
+landed IP added R29 to R38.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +227,104 @@ short runs of single blocks outside the project, our own shortest run that confi
        the figure is the drop of the worse channel. The blocker ramps up over two periods of the
        20 MHz beat, because a step kicked the outputs by about 90 mV.
      - ``blocker``, ``blocker_5dbm``
+
+Third review, of the landed IP
+------------------------------
+
+Three readers took one view each of the landed IP: the transistor circuits, the drawn core (with a
+resistance extraction) and the model. One ``rx`` run on the core extracted with resistance followed.
+R29 to R38 continue the numbering. R33 to R35 concern the noise figure and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - serious
+     - With resistance extracted the gates crossed at 1.017 V at tt and 1.033 V at ss_cold against
+       1.0 V. The 7.5 um switch fingers were contacted at one end and the driver stages joined by
+       local-interconnect straps, so each gate sat 1.7 to 1.8 kohm from its driver.
+     - Fingers of 3.75 um, gates joined on m1 bars at both ends of the fingers, every driver stage
+       joined on m1 and m2 (83 ohm from the last inverter to all gates of a switch). The core's
+       configuration extracts resistance (``parasitics = "rc"``), so ``core_gate_overlap`` is judged
+       with gate resistance.
+     - ``core_gate_overlap`` at the four locked corners on the resistance extraction, ``make crossed``
+       at six more
+   * - R30
+     - serious
+     - At ss, -40 C, 1.98 V the gates crossed at 1.15 V. The NAND3 output rose through one 0.84 um pfet
+       more slowly than its stack fell, so the pulse-ending path was the slower one. The cause written
+       in ``signoff/pending`` (lagging ``ib`` and ``qb``) was wrong.
+     - The NAND3 pfets at 1.5 um and its stack at 2.1 um, inv1 p at 1.65 um, inv2 at 3.3/7.2 um and
+       inv3 at 16.8/24 um for the 60 um switches. Adjacent gates cross at 0.42 to 0.47 of vdd with
+       resistance extracted, 0.926 V at the highest (ff_hot, ff_hot_lrc). The open item is closed.
+     - ``make crossed`` (``core`` at ten corners), ``core_gate_overlap``
+   * - R31
+     - serious
+     - Each input inverter was biased by a separate replica, so threshold mismatch became duty error.
+       In three mismatch seeds at tt a 0.3 V sine gave 48.8 to 51.4 % duty and I/Q edges up to 28 ps
+       off quadrature. At ss, -40 C, 1.62 V the first stage swung only from 0.21 to 1.03 V.
+     - The first inverter (lvt) is biased through 40 kohm from its own output, the second is DC coupled
+       with the same ratio, and a duty loop trims a third stage so that the average of ``clk_in`` sits
+       at half the supply. The pin takes a sine of 0.2 V peak at ss, -40 C, 1.62 V (0.15 V checked at
+       every corner). The stages and loop draw 105 to 203 uA. On 30 seeds at tt the loop's offset
+       leaves one seed under the LO path's own 35 dB, which is open.
+     - ``lo_image_rejection_mismatch`` (30 samples at tt), ``function``, ``function_mismatch``
+   * - R32
+     - moderate
+     - The four slices were one cell turned by 0, 90, 180 and 270 degrees, so the I devices had
+       vertical poly and the Q devices horizontal.
+     - Mirrored quadrants with vertical poly everywhere, the start and stop pins swapped in the NAND3
+       wiring of the 90 and 270 degree slices.
+     - layout script, LVS (``lo_label_order`` fault)
+   * - R33
+     - serious
+     - Noise figure 15.3 dB at tt against the 7 dB stretch row. The TIA's loads give 65 % of its input
+       noise at 100 kHz, the pair 29 %.
+     - Open: a first stage sized from a noise budget.
+     - ``noise_figure`` (stretch), ``noise_figure_stretch`` in ``signoff/pending``
+   * - R34
+     - serious
+     - The model adds the TIA's en and in as independent sources. The correlation at 100 kHz is 0.74,
+       and the noise figure reads about 0.6 dB low.
+     - Open: a third source resistance and the correlation term.
+     - not yet covered
+   * - R35
+     - moderate
+     - ``model_agreement`` can't see the noise folding, and no run checks the baseband source impedance
+       that sets most of the noise figure.
+     - Open: the source impedance seen by the I TIA at transistor level, beside the model's.
+     - not yet covered
+   * - R36
+     - minor
+     - The extraction counts 2.65 pF of m4 over the DC block's m3 plates in parallel with its 60 pF.
+     - Noted where the DC block is quoted (2.72 pF on the redrawn core, 4.5 %).
+     - design notes, "Mixer core layout"
+   * - R37
+     - minor
+     - The core had its supply pins on one side and no ring around the switches.
+     - Supply labels on all four sides of the rings, tap rings around each switch that together
+       surround the quad, tap islands along the rails.
+     - layout script, LVS, DRC
+   * - R38
+     - serious
+     - The receiver rows were signed off on the capacitance-only core. With resistance, S11 at ss_hot
+       was -7.47 dB against -8 dB, and the gain fell 1.2 to 1.4 dB.
+     - The R29 repairs, then 60 um switches (three recorded attempts in the design notes). The RF
+       path's added resistance fell from 14.6 to 7.9 ohm, and the part through a switch from 7.3 to
+       5.7 ohm. With resistance, S11 at ss_hot is
+       -8.57 dB and every receiver row is met at tt, ss_cold, ss_hot and ff_hot in the 1 MHz mode and
+       at ss_hot in the 250 kHz mode. Resistance still moves gain by about 0.5 dB and S11 by about
+       0.6 dB, and costs three times the run time, so ``wimnpath_rc`` runs the slow corners on it in
+       CI, and the receiver's own configuration stays on the capacitance-only core.
+     - ``wimnpath_rc`` (gain, S11, bandwidth and image rejection at ss_cold and ss_hot), ``rx`` runs
+       with resistance at tt and ff_hot (design notes), ``rx_capacitance_only`` in
+       ``signoff/pending``
 
 Recorded runs
 -------------

@@ -23,6 +23,25 @@ extraction.
  bw_sel ---------------------------------------> both TIAs (Cf bank, Miller bank)
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, one domain |
+| `rf_in` | input | 50 ohm antenna port, DC-blocked on chip |
+| `clk_lo` | input | 866 MHz LO, AC coupled on chip. A sine of at least 0.2 V peak at the pin from 50 ohm, or a CMOS clock with 10 to 90 % edges of at most 340 ps and a duty cycle of 49.5 to 50.5 %. Stopped while `wake` is low |
+| `clk_ref` | input | 16 MHz sequencer clock, CMOS levels. It must run for at least 4 cycles after `wake` falls and may stop after that |
+| `rst_n` | input | asynchronous reset of the sequencer, active low |
+| `wake` | input | 1 to receive, 0 to sleep, asynchronous |
+| `bw_sel` | input | 0 selects 250 kHz, 1 selects 1 MHz, static while receiving |
+| `iref` | input | 10 uA reference current sunk by the IP, switched on by the host with `wake` and off while `wake` is low |
+| `out_ip`, `out_in`, `out_qp`, `out_qn` | output | I and Q baseband, each loaded by 1 pF |
+| `ready` | output | high once the wake-up sequence has ended |
+
+The `clk_lo` limits come from runs of the divider alone at the four corners (minimum swing at ss, -40 C,
+1.62 V, with 0.15 V checked as margin) and from `rx`, which drives the slowest accepted edge at 49.5 %
+duty. The datasheet gives the reasons and the electrical limits of every pin.
+
 ## Results
 
 Every part of the specification is built, and every binding row is met at the four locked corners. Of
@@ -93,7 +112,7 @@ make test    # the tests of the measurement code and the model
 ```
 
 `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner, `make signoff` runs every
-check of both configurations, and `make ci` runs what CI runs (`.ci/run`). `make flow` takes the
+check of the three configurations, and `make ci` runs what CI runs (`.ci/run`). `make flow` takes the
 sequencer through the stock flow into `build/flow` in about 1.5 minutes, and `make seq` runs it too.
 Outside CI, `make crossed` runs the crossed corners, `make blocker-sweep` runs the `blocker` bench at
 blocker levels from -20 to +3 dBm into `doc/blocker_sweep.csv`, and `make plots` draws the datasheet's
@@ -106,8 +125,8 @@ curves from the runs of `signoff run` (`make layout-plot` draws the core).
 | `cells/` | hand-written SPICE of the leaf cells and the top netlist `wimn_rx` |
 | `layout/` | the Magic script that draws `wimn_core`, and the script of its picture |
 | `rtl/`, `syn/`, `scripts/` | the sequencer, its OpenROAD flow script (`syn/flow/`) and the netlist converter |
-| `benches/` | ngspice decks of the `rx`, `blocker`, `stability`, `sleep`, `tia_startup` and `core` benches, the model's block decks (`benches/model/`), the sequencer's testbench and reset test, and the crossed-corner configurations |
-| `wimnpath/` | the LTV model (`ltv.py`, `model.py`), the commands of the `model`, `sequencer` and `flow` benches, the measurement code of the post-scripts, and the datasheet plots |
-| `signoff/` | the sign-off configurations (`wimnpath` of kind models, `wimnpath_core` of kind analog), the locked limits and the list of open items |
+| `benches/` | ngspice decks of the `rx`, `blocker`, `stability`, `sleep`, `tia_startup`, `core` and `lo_mismatch` benches, the model's block decks (`benches/model/`), the sequencer's testbench and reset test, and the crossed-corner configurations |
+| `wimnpath/` | the LTV model (`ltv.py`, `model.py`), the commands of the `model`, `sequencer`, `flow` and `lo_mismatch` benches, the measurement code of the post-scripts, and the datasheet plots |
+| `signoff/` | the sign-off configurations (`wimnpath` and `wimnpath_rc` of kind models, `wimnpath_core` of kind analog), the locked limits and the list of open items |
 | `doc/` | the datasheet, design notes, the design review and the datasheet plots |
 | `tests/` | tests of the measurement code, the model and the bench commands, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
