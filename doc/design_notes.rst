@@ -458,7 +458,7 @@ The ``model`` bench makes its parameters at the corner:
 - the capacitance at ``rf_in`` (0.48 pF at tt, most of it the DC block's bottom plate), the DC block
   (62.6 pF), the switch node (0.21 pF) and each baseband node (41 fF), from AC runs of the extracted
   core with the switches open and with one closed;
-- the transistor gain, from a 0.85 us run of the whole receiver with every enable high from the start
+- the transistor gain, from a 1.0 us run (0.85 us until the 60 um core) of the whole receiver with every enable high from the start
   and one 180-degree step of a zero-IF tone at -40 dBm. Each segment is fitted with one settling curve,
   and half the step of the (I, Q) output over EMF/2 is the gain. The model is compared on the power mean
   of its I and Q gains, which the step reads.
@@ -659,12 +659,36 @@ Crossings are in volts. Attempt 1's S11 figures are from the present 1.95 us ``r
   CPU         696 s         204 s         588 s         489 s         260 s         783 s
   ==========  ============  ============  ============  ============  ============  ============
 
-  The 250 kHz mode at ss_hot with resistance gives 26.79 dB, -9.42 dB, 297.9 kHz and 39.4 dB (734 s).
+  The 250 kHz mode with resistance gives 26.79 dB, -9.42 dB, 297.9 kHz and 39.4 dB at ss_hot (734 s),
+  26.51 dB, -9.58 dB, 315.9 kHz and 40.0 dB at ss_cold (718 s), and 31.54 dB, -11.19 dB, 183.1 kHz and
+  44.3 dB at ff_hot (951 s), against 324.7 and 176.8 kHz with capacitance only in CI (commit
+  a3a59af).
   Every receiver row is met with resistance at the four corners. The bandwidth at ss_cold and ff_hot
   moved back inside the window with the new stage, which holds ``clk_in`` at 50 % where the old one
   passed on the bench's 49.5 %. Resistance still costs 0.5 to 0.6 dB of gain, so the slow corners
   run on it in CI (``signoff/wimnpath_rc.toml``), and the other receiver runs stay on the
   capacitance-only core (``rx_capacitance_only`` in ``signoff/pending``).
+- Runs on the resistance extraction do not repeat. signoff extracts the same layout into networks
+  with the same element values whose device terminals sit on different resistor nodes from run to
+  run, and ngspice with KLU gave 29,674 and 29,724 time points on one netlist run twice. ``rx`` at
+  ss_cold in the 1 MHz mode read, in the ``signoff sim`` run above, in ``wimnpath_rc`` in CI (commit
+  a3a59af) and with the CI's netlist run again:
+
+  ================  ==========  ==========  ==========
+  Figure            sim         CI          CI again
+  ================  ==========  ==========  ==========
+  Gain              26.08 dB    25.97 dB    26.19 dB
+  S11               -8.65 dB    -8.59 dB    -8.66 dB
+  Image rejection   46.3 dB     37.9 dB     52.2 dB
+  Bandwidth         1283.4 kHz  1295.6 kHz  1261.7 kHz
+  Wake-up           0.555 us    0.553 us    0.632 us
+  ================  ==========  ==========  ==========
+
+  The capacitance-only runs use the default solver and repeat to every digit. The spread shows how
+  much the ss_cold reading moves under small numerical changes. We have not found its cause; the LO
+  input stage's loop is still trimming when ``lo_en`` rises there, which is a candidate.
+  ``wimnpath_rc`` gates gain, S11 and image rejection, whose spread stays far from their limits, and
+  holds no bandwidth row.
 - The resistance extraction made every ``rx`` run 2.7 to 3.5 times as long: 786, 652, 561 and 815 s
   of CPU at tt, ss_cold, ss_hot and ff_hot in the 1 MHz mode and 697 s at ss_hot in the 250 kHz mode,
   against 231, 191, 209, 233 and 247 s with capacitance only. Of the 3,825 resistors that signoff
@@ -1180,6 +1204,13 @@ ff_hot      -0.17131 / -0.17111 dB  29.911 / 29.915     47.017 / 47.011     231 
 - Ending the 0.85 us run earlier moves the gain by more than 0.03 dB at tt. The bench's own waveforms
   cut at 0.8 us read -0.036 dB at tt and +0.014 dB at ff_hot against the full run, and cut at 0.75 us
   -0.045 dB and +0.053 dB. The run keeps its length.
+- On the 60 um core with the duty-looped LO input stage, the second segment of the 0.85 us run
+  departed from its settling curve by 1.18 % of the wanted amplitude at ss_cold (CI on a clean clone
+  of commit a3a59af), against the bench's 1 %. The residual is a slow ripple of about 0.8 mV either
+  way that the single time constant can't follow, and at tt it is about as large against a larger
+  step. The run now ends at 1.0 us, which gives 0.87 % at ss_cold and reads the transistor gain at
+  29.882 dB against 29.833 dB at tt and 26.543 dB against 26.487 dB at ss_cold (the same decks
+  outside the bench).
 - The transistor gain is good to about 0.015 dB. The same deck run outside the bench with a 99 ps
   maximum step or ending at 0.86 us read 29.687 dB and 29.664 dB against 29.672 dB at tt, since the
   simulator's own error makes the settled outputs wander by about 0.3 mV against a wanted step of

@@ -148,7 +148,7 @@ short runs of single blocks outside the project, our own shortest run that confi
      - Wake-up shortened (R18), so the first segment of every ``rx`` run is fitted and ends at 1.2 us
        (1 MHz mode) or 1.3 us (250 kHz mode), later segments of 0.25 us and 0.5 us (0.45 us and
        0.9 us until the third review), a shorter ``blocker`` bench, a ``sleep`` deck that runs once, faults on the ``stability``, ``core`` and ``sequencer`` benches and the
-       layout, a model whose receiver run lasts 0.85 us, and the tests and the core's configuration
+       layout, a model whose receiver run lasts 0.85 us (1.0 us since the 60 um core), and the tests and the core's configuration
        run beside the build.
      - CI's ``times`` line and the run-time table of the design notes
    * - R18
@@ -322,7 +322,7 @@ R29 to R38 continue the numbering. R33 to R35 concern the noise figure and are o
        at ss_hot in the 250 kHz mode. Resistance still moves gain by about 0.5 dB and S11 by about
        0.6 dB, and costs three times the run time, so ``wimnpath_rc`` runs the slow corners on it in
        CI, and the receiver's own configuration stays on the capacitance-only core.
-     - ``wimnpath_rc`` (gain, S11, bandwidth and image rejection at ss_cold and ss_hot), ``rx`` runs
+     - ``wimnpath_rc`` (gain, S11 and image rejection at ss_cold and ss_hot), ``rx`` runs
        with resistance at tt and ff_hot (design notes), ``rx_capacitance_only`` in
        ``signoff/pending``
 

@@ -10,7 +10,10 @@ wimnpath model: short run of the whole receiver for the model's gain comparison
 .param prf_dbm=-40
 .param emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 .param t_step=0.4u
-.param tstop=0.85u
+* The second segment runs 0.6 us. With 0.45 us it departed from its single
+* settling curve by 1.18 % at ss_cold with the duty-looped LO input stage and
+* the 60 um switches, against the bench's 1 %.
+.param tstop=1.0u
 
 * SEQUENCER OUTPUTS HELD HIGH
 * The sequence is not part of this run. Every enable is high from the start, so
