@@ -90,7 +90,8 @@ Supply ``vdd``                          1.62 to 1.98 V
 Junction temperature                    -40 to 85 C
 Source at ``rf_in``                     50 ohm
 Load on each baseband output            1 pF
-``clk_lo``                              866 MHz, 49.5 to 50.5 % duty, edges up to 340 ps
+``clk_lo``                              866 MHz sine of 0.2 V peak or more, or a clock with
+                                        49.5 to 50.5 % duty and edges up to 340 ps
 ``clk_ref``                             16 MHz
 ``iref``                                10 uA, on only while ``wake`` is high
 ======================================  ==========================================
@@ -315,8 +316,11 @@ Layout
 ------
 
 Only the mixer core (``wimn_core``) is drawn, by a Magic script from the kit's device generators. It is
-DRC clean and matches its schematic in LVS, and every receiver figure above comes from its extraction
-(capacitance only). The four slices sit around the RF trunk, with the 60 pF DC block above them.
+DRC clean and matches its schematic in LVS. The four slices sit in mirrored quadrants around the RF
+hub, with vertical poly in every matched device, 60 um switches of 16 fingers of 3.75 um, tap rings
+around the switches and supply labels on all four sides, and the 60 pF DC block above them. The core
+measures 98 by 396 um. The receiver rows of ``wimnpath`` run its capacitance-only extraction, and the
+gate crossing, the LO mismatch row and the rows of ``wimnpath_rc`` run its extraction with resistance.
 
 .. image:: wimn_core_layout.png
 
@@ -330,10 +334,12 @@ Verification
 ------------
 
 CI builds the sequencer through the flow and the core's layout, runs the tests of the model and the
-measurement code, and runs ``signoff run`` on both configurations: ``wimnpath`` (kind models, every
-receiver row at the four corners, the model, the sequencer's testbench and flow) and ``wimnpath_core``
-(kind analog, DRC, LVS and extraction of the drawn core, and its gate crossing). Each of the four
-planted faults was caught in the same run:
+measurement code, and runs ``signoff run`` on three configurations: ``wimnpath`` (kind models, every
+receiver row at the four corners on the capacitance-only core, the model, the sequencer's testbench
+and flow), ``wimnpath_rc`` (kind models, gain, S11 and image rejection in the 1 MHz mode at ss_cold
+and ss_hot on the core extracted with resistance) and ``wimnpath_core`` (kind analog, DRC, LVS and
+extraction of the drawn core, its gate crossing and the LO mismatch row, with resistance). Each of
+the four planted faults was caught in the same run:
 
 =========================  ==========================================================  ========================
 Fault                      Slip                                                        Caught by
@@ -346,10 +352,16 @@ Fault                      Slip                                                 
 
 What is not covered by CI:
 
-- The crossed corners (``make crossed``) ran once outside CI. Every row held at all six crossings but
-  one: the gate crossing at ss, -40 C and 1.98 V is 1.15 V against 1.0 V (0.96 V at the locked
-  ss_cold). It is listed in ``signoff/pending``.
-- The blocker sweep above ran once outside CI, and has no figure at 0 dBm and above.
+- The crossed corners (``make crossed``) ran once outside CI, before the LO input stage and the core
+  were redesigned. Its ``core`` part ran again on the 60 um core with resistance extracted, and the
+  gates cross at 0.917 V at the highest of the six crossings (ss, -40 C, 1.98 V) and 0.926 V at the
+  highest of all ten corners (ff_hot and ff_hot_lrc). The ``stability``, ``tia_startup`` and ``rx``
+  parts were not run again.
+- The blocker sweep above ran once outside CI on the circuits of commit 20c371a and was not run
+  again on the present core. It has no figure at 0 dBm and above.
+- Runs on the resistance extraction do not repeat exactly (``rc_runs_repeat`` in
+  ``signoff/pending``), so the figures of ``wimnpath_rc`` carry a spread of about 0.2 dB of gain and
+  several dB of image rejection at ss_cold.
 - The noise figure is an estimate. ngspice has no periodic noise analysis, so the TIA's noise comes from
   ``.noise`` and is folded by the model, and the jitter of the LO is not in it.
 - No bench carries the pad and ESD protection at ``rf_in``; the S11 curve against shunt capacitance

@@ -1208,9 +1208,13 @@ ff_hot      -0.17131 / -0.17111 dB  29.911 / 29.915     47.017 / 47.011     231 
   departed from its settling curve by 1.18 % of the wanted amplitude at ss_cold (CI on a clean clone
   of commit a3a59af), against the bench's 1 %. The residual is a slow ripple of about 0.8 mV either
   way that the single time constant can't follow, and at tt it is about as large against a larger
-  step. The run now ends at 1.0 us, which gives 0.87 % at ss_cold and reads the transistor gain at
-  29.882 dB against 29.833 dB at tt and 26.543 dB against 26.487 dB at ss_cold (the same decks
-  outside the bench).
+  step. The run now ends at 1.0 us. With KLU, as the deck first had it, runs of one deck did not
+  repeat: at tt three runs read 29.833 (0.85 us), 29.780 and 29.882 dB (1.0 us), and in CI of commit
+  4834b10 the 1.0 us run at ss_cold turned its outputs over at 0.83 us, as if the LO phase had
+  slipped by half a period (misfit 35 %), while the same deck run again showed no slip. The divider
+  alone at ss_cold with the bench's ``clk_lo`` ran 3 us without a slip (scratch deck, 10 ps step). The
+  deck now uses the default solver, which repeats to every digit, and reads 29.786 dB at tt and
+  26.524 dB at ss_cold (misfit under 1 %) in about 120 s at ss_cold against about 90 s with KLU.
 - The transistor gain is good to about 0.015 dB. The same deck run outside the bench with a 99 ps
   maximum step or ending at 0.86 us read 29.687 dB and 29.664 dB against 29.672 dB at tt, since the
   simulator's own error makes the settled outputs wander by about 0.3 mV against a wanted step of

@@ -12,7 +12,9 @@ wimnpath model: short run of the whole receiver for the model's gain comparison
 .param t_step=0.4u
 * The second segment runs 0.6 us. With 0.45 us it departed from its single
 * settling curve by 1.18 % at ss_cold with the duty-looped LO input stage and
-* the 60 um switches, against the bench's 1 %.
+* the 60 um switches, against the bench's 1 %. The run uses the default solver,
+* because with KLU it does not repeat: the same deck read 29.78 to 29.88 dB at
+* tt, and one run at ss_cold turned the LO phase over at 0.83 us.
 .param tstop=1.0u
 
 * SEQUENCER OUTPUTS HELD HIGH
@@ -61,7 +63,6 @@ cload_qn out_qn 0 1p
 
 .control
 set num_threads=1
-option klu
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(phase) v(amp)
 run
 let iout = v(out_ip) - v(out_in)
