@@ -9,8 +9,8 @@ with no external network. There is no shunt capacitor at the TIA inputs: the blo
 the switch size, the TIA feedback and output capacitors and the OTA's loop gain (Wu, Low Noise RF CMOS
 Circuits and Systems for Wireless Communications, Section 2.6.1), so the receiver tolerates
 out-of-band blockers without a SAW filter. A small sequencer, clocked by a 16 MHz reference, wakes the
-receiver to within 1 dB of its gain in under 1 us in the 1 MHz mode, and the receiver sleeps at under
-0.5 uA.
+receiver to within 1 dB of its gain in under 1 us in the 1 MHz mode, and the receiver sleeps at
+0.6 uA or less (tt, 1.98 V, 85 C).
 
 Block diagram
 -------------
@@ -24,7 +24,7 @@ Block diagram
                |  [sw 270]-- bb270 ---------------------+---+ wimn_tia (Q) +---- out_qp/out_qn
                |  NAND3 + taper x4 <--- i, q, lo_en    |
                +---------------------------------------+
-    clk_lo --> wimn_lodiv (AC-coupled input stages, gated splitter, TSPC /2, clear) --> i, ib, q, qb
+    clk_lo --> wimn_lodiv (self-biased input, duty loop, splitter, TSPC /2) --> i, ib, q, qb
     iref ----> wimn_bias (diode, mirrors, vcm, power-down) --> TIA bias, vcm
     clk_ref, rst_n, wake, bw_sel --> wimn_seq (hd cells) --> bias_en, tia_en, lo_en, ready
     bw_sel ---------------------------------------> both TIAs (Cf bank, Miller bank)
@@ -102,12 +102,13 @@ ss_hot (1.62 V, 85 C, low R and C) and ff_hot (1.98 V, 85 C, high R and C).
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit f3b2744 (``signoff run`` of
-both configurations), unless it says otherwise. The source column says what was simulated: the
-receiver rows run the extracted mixer core with the divider, TIAs and bias block as schematics
-(``rx``, ``blocker``, ``sleep``), the stability row runs the TIAs with the extracted core, and the model
-rows come from the LTV model with its parameters from block runs at the same corner. Margins are to the
-nearer limit at the worst corner.
+Every figure below comes from ``.ci/run`` on a clean clone of commit bd32910 (``signoff run`` of
+the three configurations), unless it says otherwise. The source column says what was simulated and
+how the drawn core was extracted: C for capacitance only, RC with resistance as well. The divider,
+TIAs and bias block are schematics. The model rows come from the LTV model with its parameters from
+block runs at the same corner. Margins are to the nearer limit at the worst corner. The tt figures
+marked outside CI come from ``signoff sim`` runs of the same circuits (design notes, "Input match with
+resistance extracted").
 
 .. list-table::
    :header-rows: 1
@@ -121,88 +122,106 @@ nearer limit at the worst corner.
      - Source
    * - Conversion gain, weaker of I and Q
      - at least 24 dB
-     - 29.58 dB (1 MHz), 29.98 dB (250 kHz)
-     - 26.55 dB, ss_cold, 1 MHz
-     - 2.55 dB
-     - ``rx``, extracted core
+     - 29.83 dB (1 MHz), 30.38 dB (250 kHz)
+     - 26.66 dB, ss_cold, 1 MHz
+     - 2.66 dB
+     - ``rx``, C
+   * - Conversion gain with resistance, 1 MHz mode
+     - at least 24 dB
+     - 29.38 dB (outside CI)
+     - 26.05 dB, ss_cold
+     - 2.05 dB
+     - ``rx``, RC (``wimnpath_rc``)
    * - S11 at 433 MHz
      - at most -8 dB
-     - -10.45 dB (1 MHz), -11.27 dB (250 kHz)
-     - -8.88 dB, ss_hot, 1 MHz
-     - 0.88 dB
-     - ``rx``, extracted core
+     - -10.13 dB (1 MHz), -11.22 dB (250 kHz)
+     - -9.14 dB, ss_hot, 1 MHz
+     - 1.14 dB
+     - ``rx``, C
+   * - S11 with resistance, 1 MHz mode
+     - at most -8 dB
+     - -10.34 dB (outside CI)
+     - -8.57 dB, ss_hot
+     - 0.57 dB
+     - ``rx``, RC (``wimnpath_rc``)
    * - Gain drop, -10 dBm blocker at 20 MHz, 1 MHz mode
      - at most 1 dB
-     - 0.44 dB (I; Q 0.33 dB)
+     - 0.43 dB (I; Q 0.11 dB)
      - tt only
-     - 0.56 dB
-     - ``blocker``, extracted core
+     - 0.57 dB
+     - ``blocker``, C
    * - Gain drop, -5 dBm blocker (stretch)
      - at most 1 dB
-     - 0.92 dB (Q; I 0.61 dB)
+     - no figure: the I window departs from a tone by 2.38 % (limit 2 %)
      - tt only
-     - 0.08 dB
-     - ``blocker``, extracted core
+     - not measured
+     - ``blocker``, C
    * - Bandwidth, 1 MHz mode
      - 700 to 1300 kHz
-     - 944.2 kHz
-     - 706.8 kHz, ff_hot; 1288.1 kHz, ss_cold
-     - 6.8 kHz (1.0 %)
-     - ``rx``, extracted core
+     - 946.4 kHz
+     - 712.6 kHz, ff_hot; 1282.6 kHz, ss_cold
+     - 12.6 kHz (1.8 %)
+     - ``rx``, C
    * - Bandwidth, 250 kHz mode
      - 175 to 325 kHz
-     - 234.9 kHz
-     - 178.3 kHz, ff_hot; 316.9 kHz, ss_cold
-     - 3.3 kHz (1.9 %)
-     - ``rx``, extracted core
+     - 232.5 kHz
+     - 176.8 kHz, ff_hot; 324.7 kHz, ss_cold
+     - 0.26 kHz (0.08 %)
+     - ``rx``, C
    * - Wake-up to within 1 dB of final gain, 1 MHz mode
      - at most 2 us
-     - 0.75 us
-     - 0.97 us, ff_hot
-     - 1.03 us
-     - ``rx``, extracted core
+     - 0.79 us
+     - 0.93 us, ff_hot
+     - 1.07 us
+     - ``rx``, C
    * - Phase margin, differential loop
      - at least 55 deg
-     - 80.5 deg
-     - 72.2 deg, ss, 1 MHz, 85 C
-     - 17.2 deg
-     - ``stability``, extracted core
+     - 80.4 deg
+     - 72.0 deg, ss, 1 MHz, 85 C
+     - 17.0 deg
+     - ``stability``, C
    * - Phase margin, common-mode loop
      - at least 55 deg
-     - 64.9 deg
-     - 61.5 deg, ss, 1 MHz, -40 C
-     - 6.5 deg
-     - ``stability``, extracted core
+     - 64.6 deg
+     - 60.6 deg, ss, 1 MHz, -40 C
+     - 5.6 deg
+     - ``stability``, C
    * - Power while receiving
      - at most 8 mW
-     - 5.64 mW (both modes)
+     - 6.16 mW (both modes)
      - tt only
-     - 2.36 mW
-     - ``rx``, extracted core
+     - 1.84 mW
+     - ``rx``, C
    * - Sleep current, tt, 1.98 V, 85 C (``vdd`` and ``iref``)
      - at most 2 uA
-     - 0.461 uA (``iref`` under 1 pA)
+     - 0.593 uA
      - tt only
-     - 1.54 uA
-     - ``sleep``, extracted core, sequencer as the flow's kit cells
+     - 1.41 uA
+     - ``sleep``, C, sequencer as the flow's kit cells
    * - Image rejection, 1 MHz mode (``function_typical``, ``function``)
      - at least 30 dB
-     - 44.0 dB
-     - 33.4 dB, ss_cold
-     - 3.4 dB
-     - ``rx``, extracted core
+     - 50.9 dB
+     - 36.7 dB, ss_hot
+     - 6.7 dB
+     - ``rx``, C
+   * - Image rejection with resistance, 1 MHz mode
+     - at least 30 dB
+     - 43.6 dB (outside CI)
+     - 42.6 dB, ss_hot
+     - 12.6 dB
+     - ``rx``, RC (``wimnpath_rc``)
    * - Image rejection under mismatch, 5 samples
      - at least 25 dB
-     - 35.4 dB (worst sample; 35.4 to 70.8 dB)
+     - 40.9 dB (worst sample; 40.9 to 58.2 dB)
      - tt only
-     - 10.4 dB
-     - ``rx``, extracted core
+     - 15.9 dB
+     - ``rx``, C
    * - Model gain less transistor gain, 1 MHz mode
      - within 1 dB
-     - -0.10 dB
-     - -0.17 dB, ff_hot
-     - 0.83 dB
-     - ``model``: model against a short run of the receiver with the extracted core
+     - -0.06 dB
+     - +0.22 dB, ss_hot
+     - 0.78 dB
+     - ``model``: model against a short run of the receiver, C
    * - Noise figure at 100 kHz, 1 MHz mode (stretch)
      - at most 7 dB
      - 15.3 dB
@@ -211,10 +230,16 @@ nearer limit at the worst corner.
      - ``model``, an estimate from ``.noise``
    * - Highest crossing of adjacent switch gates (``wimnpath_core``)
      - at most 1.0 V
-     - 0.911 V
-     - 0.961 V, ss_cold
-     - 0.039 V
-     - ``core``, extracted core
+     - 0.807 V
+     - 0.925 V, ff_hot
+     - 0.075 V
+     - ``core``, RC
+   * - Image rejection of the LO path alone, 30 seeds (``wimnpath_core``, own row)
+     - at least 35 dB
+     - 32.1 dB (worst seed; mean 43.9 dB, sigma 7.2 dB)
+     - tt only
+     - missed by 2.9 dB on one seed
+     - ``lo_mismatch``, RC
    * - Sequencer testbench failures, unknown outputs after reset
      - 0
      - 0 (15,848 checks), 0 (9,080 samples)
@@ -233,16 +258,17 @@ The model's own figures in the 1 MHz mode (``model`` bench):
 ========  ===========  ================  ===============  ==============  ========
 Corner    Model gain   Transistor gain   Model Zin        Model S11       NF
 ========  ===========  ================  ===============  ==============  ========
-tt        29.53 dB     29.67 dB          50.7 - j32.7     -10.21 dB       15.3 dB
-ss_cold   26.60 dB     26.67 dB          65.6 - j37.9     -9.46 dB        13.9 dB
-ss_hot    26.61 dB     26.73 dB          73.4 - j40.0     -8.94 dB        16.2 dB
-ff_hot    31.34 dB     31.51 dB          47.0 - j30.3     -10.46 dB       16.5 dB
+tt        29.47 dB     29.88 dB          48.1 - j32.5     -10.03 dB       15.3 dB
+ss_cold   25.98 dB     26.66 dB          67.2 - j39.0     -9.24 dB        13.8 dB
+ss_hot    26.62 dB     26.80 dB          68.9 - j39.3     -9.15 dB        16.2 dB
+ff_hot    31.60 dB     32.00 dB          41.3 - j29.7     -9.84 dB        16.5 dB
 ========  ===========  ================  ===============  ==============  ========
 
-The model's S11 agrees with the ``rx`` bench within 0.25 dB at tt (-10.21 against -10.45 dB) and at
-ss_hot (-8.94 against -8.88 dB). The noise figure misses its stretch limit. At 100 kHz the TIA gives
-93 % of the output noise at tt, mostly flicker noise of its load and input devices, and above 1 MHz
-the estimate flattens at about 10.5 dB.
+The model gain is that of the weaker channel, and the transistor gain is the power mean of both, which
+the agreement row compares with the model's own power mean. The model's S11 agrees with the ``rx``
+bench within 0.1 dB at tt (-10.03 against -10.13 dB) and at ss_hot (-9.15 against -9.14 dB). The noise
+figure misses its stretch limit. At 100 kHz the TIA gives most of the output noise at tt, mostly
+flicker noise of its load and input devices, and above 1 MHz the estimate flattens at about 10.5 dB.
 
 Wake-up and sleep
 -----------------
@@ -286,10 +312,11 @@ carry. The curve gives S11 at 433 MHz against that shunt capacitance, from the m
 
 .. image:: model_s11_shunt.png
 
-At tt, 0.5 pF costs 0.85 dB of S11 (-9.37 dB) and 1 pF costs 1.6 dB (-8.61 dB). At ss_hot, the worst
-corner of the ``rx`` bench for S11, the model reaches the -8 dB of the pin at 0.92 pF. A pad and ESD
-protection of up to about 0.9 pF at ``rf_in`` therefore keep S11 within -8 dB at both corners that the
-curve covers.
+At tt, 0.5 pF costs 0.87 dB of S11 (-9.16 dB) and 1 pF costs 1.6 dB (-8.40 dB). At ss_hot, the worst
+corner of the ``rx`` bench for S11, the model reaches the -8 dB of the pin at 1.02 pF. A pad and ESD
+protection of up to about 1 pF at ``rf_in`` therefore keep S11 within -8 dB at both corners that the
+curve covers, on the capacitance-only core. With resistance extracted S11 at ss_hot is about 0.6 dB
+worse (-8.57 dB in ``wimnpath_rc``), which by the same slope leaves about 0.5 pF.
 
 Noise figure against offset in the 1 MHz mode. ngspice has no periodic noise analysis, so this is an
 estimate: the TIA's noise from ``.noise`` and the source and switch noise, folded at every LO harmonic

@@ -843,13 +843,17 @@ Crossed corners
 operating range allows beyond the locked corners: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and
 1.62 V (ff_hot_lv), and passives against transistors at both temperature ends (ss with high R and C at
 -40 C and 85 C and 1.62 V, ff with low R and C at -40 C and 85 C and 1.98 V). It also runs ``rx`` at
-ss_cold with 340 ps ``clk_lo`` edges at 49.5 % and 50.5 % duty. It ran once, outside CI, on the
-circuits and the benches it runs as they stand in commit b4820ad, which later commits leave unchanged.
+ss_cold with 340 ps ``clk_lo`` edges at 49.5 % and 50.5 % duty. It ran whole once, outside CI, on the
+circuits and benches of commit b4820ad. The LO input stage, the core and the ``rx`` deck have changed
+since, and only its ``core`` part has run again (on the 60 um core, with resistance extracted): the
+gates cross at 0.917 V at ss_cold_hv, 0.687 V at ff_hot_lv, 0.695 V at ss_cold_hrc, 0.766 V at
+ss_hot_hrc, 0.891 V at ff_cold_lrc and 0.926 V at ff_hot_lrc, all within the 1.0 V of
+``core_gate_overlap``. The figures below are from the whole run on commit b4820ad.
 
-- ``core`` (drawn core, crossing of adjacent gates, at most 1.0 V): 1.152 V at ss_cold_hv, which
-  misses, and 0.692 to 0.972 V at the other five. The crossing rises with vdd, and at ss and cold the
-  0-degree pulse is the widest, because the flip-flops' pass-gate outputs (``ib``, ``qb``) lag their
-  inverting outputs. It is listed in ``signoff/pending``. ``rx`` at ss_cold_hv still gives 40.2 dB of
+- ``core`` (first drawing, capacitance only, crossing of adjacent gates, at most 1.0 V): 1.152 V at
+  ss_cold_hv, which missed, and 0.692 to 0.972 V at the other five. The cause was in each slice (the
+  NAND3 output rose more slowly than its stack fell), not in ``ib`` and ``qb`` as first written; the
+  redrawn core's NAND3 and driver sizes mend it (see above). ``rx`` at ss_cold_hv still gives 40.2 dB of
   image rejection and 28.2 dB of gain.
 - ``stability``: at least 74.5 degrees (differential) and 61.3 degrees (common mode) at every
   crossing, both modes and both temperatures.
@@ -954,6 +958,33 @@ Simulation and run time
 - The extracted core holds 112 transistors against the schematic's 52, since every finger and each of
   the 24 dummies is a device of its own. The ``rx`` run at tt in the 1 MHz mode took 656 s on the
   extraction and 593 s on the schematic, started together on the same machine.
+
+Run time of the benches in the last CI (``.ci/run`` on a clean clone of commit bd32910 with an empty
+HOME, eight cores, each ngspice run on one thread, nothing else on the machine). Wall times are read
+from the run folders, and with one thread per run they are close to the CPU time:
+
+=========================================  ===============  ================  ==============
+Run                                        Simulated time   Wall time each    Sum
+=========================================  ===============  ================  ==============
+``rx``, 13 runs (4 corners in each mode,   1.95 us and      254 to 543 s      4479 s
+five mismatch samples at tt)               2.8 us
+``rx`` on the resistance extraction,       1.95 us          647 and 755 s     1402 s
+ss_cold and ss_hot (``wimnpath_rc``)
+``blocker``, tt                            4.7 us           750 s             750 s
+``model``, four corners                    1.0 us and       127 to 198 s      698 s
+                                           block runs
+``sleep``, tt, 1.98 V, 85 C                1.5 us           213 s             213 s
+``stability``, 16 runs and its fault       AC               8 to 24 s         358 s
+``core``, 4 corners and its fault          (resistance)     71 to 118 s       760 s
+``lo_mismatch``, 30 seeds                  69 ns and 3.5 ns 9 to 20 s         334 s
+tests (beside the build)                                    72 s
+=========================================  ===============  ================  ==============
+
+The whole CI took 119.8 CPU-minutes (user plus system, from the ``times`` line) and 18.9 minutes of
+wall time, against the budget of 160 CPU-minutes and 30 minutes, and no run took more than 13 minutes.
+``blocker`` ends last (1079 s after the core's configuration started). The ``rx`` runs are 62 % of the
+CPU time and the two runs of ``wimnpath_rc`` 20 %. The slower two-core machine takes up to about twice
+as long per run, which puts ``blocker`` near 25 minutes there.
 
 The first cut's CI took 281 CPU-minutes and 45 minutes on a busy eight-core machine (178 CPU-minutes on
 a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mode) and a 6.8 us

@@ -17,7 +17,7 @@ extraction.
             |  [sw 270]-- bb270 ---------------------+---+ wimn_tia (Q) +---- out_qp/out_qn
             |  NAND3 + taper x4 <--- i, q, lo_en    |
             +---------------------------------------+
- clk_lo --> wimn_lodiv (AC-coupled input stages, gated splitter, TSPC /2, clear) --> i, ib, q, qb
+ clk_lo --> wimn_lodiv (self-biased input, duty loop, splitter, TSPC /2) --> i, ib, q, qb
  iref ----> wimn_bias (diode, mirrors, vcm, power-down) --> TIA bias, vcm
  clk_ref, rst_n, wake, bw_sel --> wimn_seq (RTL) --> bias_en, tia_en (also the divider's clk_en), lo_en, ready
  bw_sel ---------------------------------------> both TIAs (Cf bank, Miller bank)
@@ -45,37 +45,54 @@ duty. The datasheet gives the reasons and the electrical limits of every pin.
 ## Results
 
 Every part of the specification is built, and every binding row is met at the four locked corners. Of
-the two stretch rows, the -5 dBm blocker is met and the noise figure is not. The table comes from
-`.ci/run` on a clean clone of commit f3b2744 with an empty HOME, which ended SIGNOFF PASS for both
-configurations. Receiver figures come from the extracted mixer core (`wimn_core`, C-only extraction by
-Magic) with the divider, TIAs and bias block as schematics with estimated wire loads, and the sequencer
-as d_cosim RTL (`rx`, `blocker`) or as the flow's netlist of kit cells (`sleep`). Corners are tt
-(1.80 V, 27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_hot
-(1.98 V, 85 C, high R and C). Every `rx` run drives `clk_lo` with 340 ps edges at 49.5 % duty.
+the two stretch rows, the noise figure is missed and the -5 dBm blocker gives no figure, because its
+read window is no longer a clean tone. The table comes from `.ci/run` on a clean clone of commit
+bd32910 with an empty HOME, which ended SIGNOFF PASS for `wimnpath` and `wimnpath_rc` and SIGNOFF
+OPEN for `wimnpath_core`, whose own LO mismatch row misses on one seed of 30 (listed in
+`signoff/pending`). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, low R and C), ss_hot
+(1.62 V, 85 C, low R and C) and ff_hot (1.98 V, 85 C, high R and C). Every `rx` run drives `clk_lo`
+with 340 ps edges at 49.5 % duty.
 
-| Row | Limit | tt | Worst corner | Source | Status |
+The extraction column says how the drawn core was simulated: C is Magic's capacitance-only
+extraction, RC its extraction with resistance as well. The divider, TIAs and bias block are schematics
+with estimated wire loads, and the sequencer runs as d_cosim RTL (`rx`, `blocker`) or as the flow's
+netlist of kit cells (`sleep`). With resistance the gain reads about 0.5 dB lower and S11 about
+0.6 dB worse at the slow corners, so `wimnpath_rc` holds gain, S11 and image rejection there on the RC
+extraction too.
+
+| Row | Limit | tt | Worst corner | Bench, extraction | Status |
 |---|---|---|---|---|---|
-| Conversion gain, weaker of I and Q | at least 24 dB | 29.6 dB (1 MHz), 30.0 dB (250 kHz) | 26.5 dB, ss_cold, 1 MHz | `rx` | met |
-| S11 at 433 MHz | at most -8 dB | -10.5 dB (1 MHz), -11.3 dB (250 kHz) | -8.9 dB, ss_hot, 1 MHz | `rx` | met |
-| Bandwidth, 1 MHz mode | 700 to 1300 kHz | 944 kHz | 706.8 kHz, ff_hot, and 1288 kHz, ss_cold | `rx` | met |
-| Bandwidth, 250 kHz mode | 175 to 325 kHz | 234.9 kHz | 178.3 kHz, ff_hot, and 316.9 kHz, ss_cold | `rx` | met |
-| Wake-up to within 1 dB, 1 MHz mode | at most 2 us | 0.75 us | 0.97 us, ff_hot | `rx` | met |
-| Phase margin, differential | at least 55 deg | 80.5 deg | 72.2 deg, ss, 1 MHz, 85 C | `stability` | met |
-| Phase margin, common mode | at least 55 deg | 64.9 deg | 61.5 deg, ss, 1 MHz, -40 C | `stability` | met |
-| Power while receiving | at most 8 mW | 5.64 mW (both modes) | tt only | `rx` | met |
-| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.461 uA (`iref` under 1 pA) | tt only | `sleep` | met |
-| Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 44.0 dB | 33.4 dB, ss_cold | `rx` | met |
-| Image rejection under mismatch, 5 samples | at least 25 dB | 35.4 dB (worst sample; 35.4 to 70.8 dB) | tt only | `rx` | met |
-| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.44 dB (I; Q 0.33 dB) | tt only | `blocker` | met |
-| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | 0.92 dB (Q; I 0.61 dB) | tt only | `blocker` | stretch, met |
-| Model gain less transistor gain, 1 MHz mode | within 1 dB | -0.10 dB | -0.17 dB, ff_hot | `model` | met |
+| Conversion gain, weaker of I and Q | at least 24 dB | 29.8 dB (1 MHz), 30.4 dB (250 kHz) | 26.7 dB, ss_cold, 1 MHz | `rx`, C | met |
+| Conversion gain with resistance, 1 MHz mode | at least 24 dB | | 26.05 dB, ss_cold | `rx`, RC | met |
+| S11 at 433 MHz | at most -8 dB | -10.1 dB (1 MHz), -11.2 dB (250 kHz) | -9.1 dB, ss_hot, 1 MHz | `rx`, C | met |
+| S11 with resistance, 1 MHz mode | at most -8 dB | | -8.57 dB, ss_hot | `rx`, RC | met |
+| Bandwidth, 1 MHz mode | 700 to 1300 kHz | 946.4 kHz | 712.6 kHz, ff_hot, and 1282.6 kHz, ss_cold | `rx`, C | met |
+| Bandwidth, 250 kHz mode | 175 to 325 kHz | 232.5 kHz | 176.8 kHz, ff_hot, and 324.7 kHz, ss_cold | `rx`, C | met |
+| Wake-up to within 1 dB, 1 MHz mode | at most 2 us | 0.79 us | 0.93 us, ff_hot | `rx`, C | met |
+| Phase margin, differential | at least 55 deg | 80.4 deg | 72.0 deg, ss, 1 MHz, 85 C | `stability`, C | met |
+| Phase margin, common mode | at least 55 deg | 64.6 deg | 60.6 deg, ss, 1 MHz, -40 C | `stability`, C | met |
+| Power while receiving | at most 8 mW | 6.16 mW (both modes) | tt only | `rx`, C | met |
+| Sleep current, tt, 1.98 V, 85 C | at most 2 uA | 0.593 uA | tt only | `sleep`, C | met |
+| Image rejection, 1 MHz mode (`function_typical`, `function`) | at least 30 dB | 50.9 dB | 36.7 dB, ss_hot | `rx`, C | met |
+| Image rejection with resistance, 1 MHz mode | at least 30 dB | | 42.6 dB, ss_hot | `rx`, RC | met |
+| Image rejection under mismatch, 5 samples | at least 25 dB | 40.9 dB (worst sample; 40.9 to 58.2 dB) | tt only | `rx`, C | met |
+| Gain drop, -10 dBm blocker 20 MHz away, worse channel | at most 1 dB | 0.43 dB (I; Q 0.11 dB) | tt only | `blocker`, C | met |
+| Gain drop, -5 dBm blocker (stretch) | at most 1 dB | no figure (window 2.38 % from a tone, limit 2 %) | tt only | `blocker`, C | stretch, not measured |
+| Model gain less transistor gain, 1 MHz mode | within 1 dB | -0.06 dB | +0.22 dB, ss_hot | `model`, C | met |
 | Noise figure at 100 kHz, 1 MHz mode (stretch) | at most 7 dB | 15.3 dB | 16.5 dB, ff_hot | `model`, an estimate | stretch, missed |
-| Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.911 V | 0.961 V, ss_cold | `core` | met |
+| Highest crossing of adjacent switch gates (`wimnpath_core`) | at most 1.0 V | 0.807 V | 0.925 V, ff_hot | `core`, RC | met |
+| Image rejection of the LO path alone, 30 seeds (project's own) | at least 35 dB | 32.1 dB (worst seed; 32.1 to 69.5 dB, mean 43.9 dB) | tt only | `lo_mismatch`, RC | open |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 (15,848 checks), 0 | logic | `sequencer` | met |
 | Sequencer routing violations, worst slack with 5 % derate | 0, at least 0 ns | 0, 0.250 ns (hold, fast) | slow and fast | `flow` | met |
 
-That run took 182.5 CPU-minutes (user plus system, from the `times` line) and 27.1 minutes on eight
-cores, against a budget of 200 CPU-minutes and 30 minutes. Each of the four planted faults was caught:
+Runs on the resistance extraction do not repeat exactly (`rc_runs_repeat` in `signoff/pending`). Over
+five runs of one layout at ss_cold the gain read 25.97 to 26.19 dB and the image rejection 37.9 to
+52.2 dB, and S11 at ss_hot read -8.48 to -8.58 dB over four. `rx` with resistance at tt and ff_hot, and
+in the 250 kHz mode, ran outside CI and met every row (design notes, "Input match with resistance
+extracted").
+
+That run took 119.8 CPU-minutes (user plus system, from the `times` line) and 18.9 minutes on eight
+cores, against a budget of 160 CPU-minutes and 30 minutes. Each of the four planted faults was caught:
 `miller_cap_unit` (TIA Miller capacitors with the wrong unit) by the differential phase margin,
 `lodiv_weak_complement` (the divider's complement output pull-down at half width) by the gate crossing,
 `lo_label_order` (LO labels of the drawn core in the wrong order) by LVS, and `seq_gate_without_sync`
@@ -89,8 +106,8 @@ has no periodic noise analysis.
 
 The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, the model
 and its parameter runs, the planted faults, the run time of each bench and the crossed-corner runs of
-`make crossed`. The design review (`doc/design_review.rst`) keeps the faults found in the plan and the
-runs that cover them. Open items are in `signoff/pending`, which CI prints.
+`make crossed`. The design review (`doc/design_review.rst`) keeps the faults found in the plan and in
+each review of the IP, with the runs that cover them. Open items are in `signoff/pending`, which CI prints.
 
 ![rx bench outputs at tt, 1 MHz mode](doc/rx_tt_bw_mode_1.png)
 
