@@ -249,8 +249,9 @@ R29 to R38 continue the numbering. R33 to R35 concern the noise figure and are o
      - With resistance extracted the gates crossed at 1.017 V at tt and 1.033 V at ss_cold against
        1.0 V. The 7.5 um switch fingers were contacted at one end and the driver stages joined by
        local-interconnect straps, so each gate sat 1.7 to 1.8 kohm from its driver.
-     - Fingers of 3.75 um, gates joined on m1 bars at both ends of the fingers, every driver stage
-       joined on m1 and m2 (83 ohm from the last inverter to all gates of a switch). The core's
+     - Fingers of 3.75 um, gates joined on m1 bars at both ends of the fingers and by an m3 strap
+       beside the switch, every driver stage joined on m1 and m2 (64 ohm from the last inverter to all
+       gates of a 60 um switch). The core's
        configuration extracts resistance (``parasitics = "rc"``), so ``core_gate_overlap`` is judged
        with gate resistance.
      - ``core_gate_overlap`` at the four locked corners on the resistance extraction, ``make crossed``
