@@ -92,7 +92,9 @@ in the 250 kHz mode, ran outside CI and met every row (design notes, "Input matc
 extracted").
 
 That run took 119.8 CPU-minutes (user plus system, from the `times` line) and 18.9 minutes on eight
-cores, against a budget of 160 CPU-minutes and 30 minutes. Each of the four planted faults was caught:
+cores, against a budget of 160 CPU-minutes and 30 minutes. The same CI on commit f1d2bf0, which
+changes only documents and the open list, took 128.5 CPU-minutes and 20.0 minutes with the same
+verdicts. Each of the four planted faults was caught:
 `miller_cap_unit` (TIA Miller capacitors with the wrong unit) by the differential phase margin,
 `lodiv_weak_complement` (the divider's complement output pull-down at half width) by the gate crossing,
 `lo_label_order` (LO labels of the drawn core in the wrong order) by LVS, and `seq_gate_without_sync`
