@@ -2,16 +2,15 @@
 the I/Q timing at the switch gates gives the image rejection that it implies."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from wimnpath import measure
+from wimnpath.bench import BenchError, copy_signoff_files, print_values, run_folder, run_ngspice
 from wimnpath.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,10 +31,6 @@ READ_PERIODS = 1        # whole LO periods read
 GRID = 1e-12            # resampling step of the conduction waveforms
 SETTLED_WINDOW = 10e-9  # end of the first part, where the settled clk_in duty is read
 DUTY_STEP_LIMIT = 0.1   # percent; larger, the second part did not take over the divider's state
-
-
-class BenchError(Exception):
-    pass
 
 
 # EDGES AND PULSES
@@ -232,26 +227,12 @@ def run_deck(folder, deck, name, nodes=None):
         text, count = re.subn(r"^foreach node STATE_NODES$", "foreach node " + " ".join(nodes), text, flags=re.M)
         if count != 1:
             raise BenchError(f"{deck.name} must hold the line 'foreach node STATE_NODES' once")
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck.name} ({name}.log): {failed[:3] or result.returncode}")
-    return log
+    return run_ngspice(folder, name, text, deck.name)
 
 
 def simulate(folder):
-    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
-        source = os.environ.get(variable)
-        if not source or not Path(source).is_file():
-            raise BenchError(f"${variable} does not name a file ({source!r}); run this through signoff")
-        if Path(source).resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
+    copy_signoff_files(folder)
     shutil.copyfile(DIVIDER, folder / "wimn_lodiv.spice")
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
 
     nodes = divider_nodes(DIVIDER.read_text())
     log = run_deck(folder, SETTLE_DECK, "lo_settle", nodes)
@@ -264,9 +245,10 @@ def simulate(folder):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")).resolve()
-    if not folder.is_dir():
-        print(f"lo_mismatch bench: run folder {folder} does not exist", file=sys.stderr)
+    folder = run_folder(arguments)
+    if folder is None:
+        print(f"lo_mismatch bench: run folder {arguments[0] if arguments else '$SIGNOFF_DIR'} does not exist",
+              file=sys.stderr)
         return 1
     try:
         state = simulate(folder)
@@ -278,8 +260,7 @@ def main(arguments=None):
     except (BenchError, MeasureError) as error:
         print(f"lo_mismatch bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_values(figures)
     return 0
 
 

@@ -5,13 +5,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from wimnpath import measure, model
+from wimnpath.bench import BenchError, copy_signoff_files, print_values, run_folder, run_ngspice
 from wimnpath.ltv import ModelError, PHASES
 from wimnpath.measure import MeasureError
 
@@ -29,20 +29,11 @@ FIRST_FIT_START = 100e-9      # LO start-up at the beginning of the run
 MISFIT_LIMIT = 0.01
 
 
-class BenchError(Exception):
-    pass
-
-
 # RUNS
 
 def prepare(folder):
     """Header, netlist and the kit buffer beside the decks."""
-    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
-        source = os.environ.get(variable)
-        if not source or not Path(source).is_file():
-            raise BenchError(f"${variable} does not name a file ({source!r}); run this through signoff")
-        if Path(source).resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
+    copy_signoff_files(folder)
     if not KIT_CELLS.is_file():
         raise BenchError(f"the kit's cell netlist {KIT_CELLS} is missing")
     buffer = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends.*?$", KIT_CELLS.read_text(), re.S | re.M)
@@ -59,17 +50,7 @@ def run_deck(folder, deck, name, parameters=None):
         text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value}", text, flags=re.M)
         if count != 1:
             raise BenchError(f"{deck} has no single '.param {key}=' line")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck} ({name}.log): {failed[:3] or result.returncode}")
-    return log
+    return run_ngspice(folder, name, text, deck)
 
 
 def read_columns(path, count):
@@ -261,9 +242,9 @@ def collect(folder):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")).resolve()
-    if not folder.is_dir():
-        print(f"model bench: run folder {folder} does not exist", file=sys.stderr)
+    folder = run_folder(arguments)
+    if folder is None:
+        print(f"model bench: run folder {arguments[0] if arguments else '$SIGNOFF_DIR'} does not exist", file=sys.stderr)
         return 1
     try:
         share = collect(folder)
@@ -272,8 +253,7 @@ def main(arguments=None):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     values["feedback_noise_pct"] = 100 * share
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_values(values)
     return 0
 
 
