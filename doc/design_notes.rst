@@ -891,6 +891,14 @@ were under ``build/blksweep/runs``, which the failure messages in the table name
   CI figures of commit 6f5d786 exactly.
 - A run at -60 and -50 dBm, in effect with no blocker, read 0.07 to 0.10 dB, so drops below about
   0.2 dB are within the bench's own floor.
+- On the redrawn core the ``blocker`` bench gave no figure at all in CI: its -5 dBm window departed
+  from tone plus offset by 2.06 % (I) and 2.87 % (Q) on the 45 um core (``signoff sim`` at tt), and the
+  post-script then failed the whole run, -10 dBm row included. Read with the limit lifted, the residual
+  sits at 5 to 11 MHz through the whole window rather than at its start, so it is the receiver's own
+  distortion near compression, not settling. The post-script now withholds only the drop of a window
+  that misfits (``gain_drop_5dbm_misfit_pct`` is printed either way), and a misfitting window with no
+  blocker still fails the run. On the 60 um core the -5 dBm window reads 2.38 % (CI of commit
+  bd32910), and ``blocker_5dbm_stretch`` in ``signoff/pending`` holds the row.
 - The 0/+3 dBm run gave no figure, because the I channel's window at 0 dBm departs from tone plus
   offset by 2.58 %, over the 2 % limit, and the post-script stops at the first such window. A one-off
   analysis of its waveforms with the limit lifted read 2.53 / 2.44 dB (I / Q) at 0 dBm and
@@ -1247,6 +1255,9 @@ ff_hot      -0.17131 / -0.17111 dB  29.911 / 29.915     47.017 / 47.011     231 
   alone at ss_cold with the bench's ``clk_lo`` ran 3 us without a slip (scratch deck, 10 ps step). The
   deck now uses the default solver, which repeats to every digit, and reads 29.786 dB at tt and
   26.524 dB at ss_cold (misfit under 1 %) in about 120 s at ss_cold against about 90 s with KLU.
+- A form of the same deck with ``lo_en`` raised 187.5 ns after the TIAs, as the sequencer does, read
+  a misfit of 19.7 % at ss_cold (with KLU): the outputs sat about 60 mV off and moved by only a tenth
+  of the expected step. Its cause was not found, and the deck keeps every enable high from the start.
 - The transistor gain is good to about 0.015 dB. The same deck run outside the bench with a 99 ps
   maximum step or ending at 0.86 us read 29.687 dB and 29.664 dB against 29.672 dB at tt, since the
   simulator's own error makes the settled outputs wander by about 0.3 mV against a wanted step of
