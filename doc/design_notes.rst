@@ -990,7 +990,9 @@ tests (beside the build)                                    72 s
 
 The whole CI took 119.8 CPU-minutes (user plus system, from the ``times`` line) and 18.9 minutes of
 wall time, against the budget of 160 CPU-minutes and 30 minutes, and no run took more than 13 minutes.
-The same CI on commit f1d2bf0 (documents and open list only) took 128.5 CPU-minutes and 20.0 minutes.
+The same CI on commit f1d2bf0 (documents and open list only) took 128.5 CPU-minutes and 20.0 minutes,
+and on commit 2438a38 (the command benches' shared code in ``wimnpath/bench.py``) 122.8 CPU-minutes
+and 19.6 minutes, with the same model figures.
 ``blocker`` ends last (1079 s after the core's configuration started). The ``rx`` runs are 62 % of the
 CPU time and the two runs of ``wimnpath_rc`` 20 %. The slower two-core machine takes up to about twice
 as long per run, which puts ``blocker`` near 25 minutes there.
