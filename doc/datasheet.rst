@@ -9,7 +9,7 @@ with no external network. There is no shunt capacitor at the TIA inputs: the blo
 the switch size, the TIA feedback and output capacitors and the OTA's loop gain (Wu, Low Noise RF CMOS
 Circuits and Systems for Wireless Communications, Section 2.6.1), so the receiver tolerates
 out-of-band blockers without a SAW filter. A small sequencer, clocked by a 16 MHz reference, wakes the
-receiver to within 1 dB of its gain in under 1 us in the 1 MHz mode, and the receiver sleeps at
+receiver to within 1 dB of its gain in about 1 us in the 1 MHz mode, and the receiver sleeps at
 0.6 uA or less (tt, 1.98 V, 85 C).
 
 Block diagram
@@ -253,6 +253,17 @@ resistance extracted").
      - 0.250 ns
      - ``flow``, stock OpenROAD flow
 
+Conversion gain is referred to the available voltage of the 50 ohm source, half its EMF, so it carries
+the input mismatch. Referred to the voltage at ``rf_in`` it is lower by ``20 log10 |2 Zin / (Zin + 50
+ohm)|``, about 2 dB at ss_cold and ss_hot by the model's Zin in the table below.
+
+The wake-up figures hold for ``wake`` 7 ns before a ``clk_ref`` edge and an RF phase of 0 degrees. A
+later ``wake`` adds up to one ``clk_ref`` period (62.5 ns), and the RF phase about 0.08 us (``rx`` at
+tt, 0 against 45 degrees, design notes), which takes ff_hot past 1 us.
+
+Five samples do not bound the spread of image rejection under mismatch. The LO path alone gives
+32.1 dB on one of 30 seeds, and the TIAs' gain mismatch adds to it.
+
 The model's own figures in the 1 MHz mode (``model`` bench):
 
 ========  ===========  ================  ===============  ==============  ========
@@ -284,10 +295,10 @@ Step   Cycles after the synchronised ``wake``  Output
 3      16 (1 MHz mode) or 44 (250 kHz mode)    ``ready``
 =====  ======================================  =============================
 
-``lo_en`` therefore rises about 0.5 us after ``wake``, and ``ready`` about 1.2 us (1 MHz mode) or
-2.9 us (250 kHz mode) after it. When ``wake`` falls, ``lo_en`` and ``ready`` fall at once and
-``tia_en`` and ``bias_en`` within three ``clk_ref`` edges, which is why ``clk_ref`` must run for four
-cycles more. In sleep the switches are open, the divider is cleared, the TIA outputs are pulled to
+``lo_en`` therefore rises 0.50 to 0.56 us after ``wake``, depending on where ``wake`` falls between
+``clk_ref`` edges, and ``ready`` about 1.2 us (1 MHz mode) or 2.9 us (250 kHz mode) after it. When
+``wake`` falls, ``lo_en`` and ``ready`` fall at once and ``tia_en`` and ``bias_en`` within three
+``clk_ref`` edges, which is why ``clk_ref`` must run for four cycles more. In sleep the switches are open, the divider is cleared, the TIA outputs are pulled to
 ``vss`` and every mirror line sits at a rail. ``rst_n`` puts every output low at once.
 
 .. image:: rx_tt_bw_mode_1.png

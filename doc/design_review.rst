@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through the plan and reported only faults they could show. The table keeps each finding with its
 failing case, the fix that the plan took (or why none), and the test or run that covers it now. A second
-reading of the plan added R12 to R15, a review of the first cut added R16 to R28, and a review of the
-landed IP added R29 to R38.
+reading of the plan added R12 to R15, a review of the first cut added R16 to R28, a review of the
+landed IP added R29 to R38, and a reading of the documents added R39.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,12 @@ R29 to R38 continue the numbering. R33 to R35 concern the noise figure and are o
      - ``wimnpath_rc`` (gain, S11 and image rejection at ss_cold and ss_hot), ``rx`` runs
        with resistance at tt and ff_hot (design notes), ``rx_capacitance_only`` in
        ``signoff/pending``
+   * - R39
+     - moderate
+     - Wake-up was claimed under 1 us, five mismatch samples stood for the spread, and the gain's
+       reference voltage was unnamed.
+     - Stated under both results tables.
+     - datasheet, README
 
 Recorded runs
 -------------

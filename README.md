@@ -85,6 +85,17 @@ extraction too.
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 (15,848 checks), 0 | logic | `sequencer` | met |
 | Sequencer routing violations, worst slack with 5 % derate | 0, at least 0 ns | 0, 0.250 ns (hold, fast) | slow and fast | `flow` | met |
 
+Conversion gain is referred to the available voltage of the 50 ohm source, half its EMF, so it carries
+the input mismatch. Referred to the voltage at `rf_in` it is lower by `20 log10 |2 Zin / (Zin + 50 ohm)|`,
+about 2 dB at ss_cold and ss_hot by the `model` bench's Zin (67.2 - j39.0 and 68.9 - j39.3 ohm).
+
+The wake-up figures hold for `wake` 7 ns before a `clk_ref` edge and an RF phase of 0 degrees. A later
+`wake` adds up to one `clk_ref` period (62.5 ns), and the RF phase about 0.08 us (`rx` at tt, 0 against
+45 degrees, design notes), which takes ff_hot past 1 us.
+
+Five samples do not bound the spread of image rejection under mismatch. The LO path alone gives 32.1 dB
+on one of 30 seeds, and the TIAs' gain mismatch adds to it.
+
 Runs on the resistance extraction do not repeat exactly (`rc_runs_repeat` in `signoff/pending`). Over
 five runs of one layout at ss_cold the gain read 25.97 to 26.19 dB and the image rejection 37.9 to
 52.2 dB, and S11 at ss_hot read -8.48 to -8.58 dB over four. `rx` with resistance at tt and ff_hot, and
