@@ -298,8 +298,9 @@ Step   Cycles after the synchronised ``wake``  Output
 ``lo_en`` therefore rises 0.50 to 0.56 us after ``wake``, depending on where ``wake`` falls between
 ``clk_ref`` edges, and ``ready`` about 1.2 us (1 MHz mode) or 2.9 us (250 kHz mode) after it. When
 ``wake`` falls, ``lo_en`` and ``ready`` fall at once and ``tia_en`` and ``bias_en`` within three
-``clk_ref`` edges, which is why ``clk_ref`` must run for four cycles more. In sleep the switches are open, the divider is cleared, the TIA outputs are pulled to
-``vss`` and every mirror line sits at a rail. ``rst_n`` puts every output low at once.
+``clk_ref`` edges, which is why ``clk_ref`` must run for four cycles more. In sleep the switches are
+open, the divider is cleared, the TIA outputs are pulled to ``vss`` and every mirror line sits at a
+rail. ``rst_n`` puts every output low at once.
 
 .. image:: rx_tt_bw_mode_1.png
 
