@@ -997,6 +997,16 @@ and 19.6 minutes, with the same model figures.
 CPU time and the two runs of ``wimnpath_rc`` 20 %. The slower two-core machine takes up to about twice
 as long per run, which puts ``blocker`` near 25 minutes there.
 
+The clean-clone CI of commit dd8908e, which changes only documents, ran on a host about 3.5 times slower
+per ngspice run, with the same eight cores. It took 439.6 CPU-minutes and 72.7 minutes (the CI on
+record for the same commit 459.6 CPU-minutes and 72.3 minutes). The ``rx`` runs in the 1 MHz mode took
+1195 to 1724 s, the five mismatch samples 1094 to 1119 s, ``rx`` at ss_hot in the 250 kHz mode 1670 s
+and the ``core`` runs 432 to 445 s. Three ``rx`` runs in the 250 kHz mode (tt, ss_cold, ff_hot) reached
+their 30-minute time-out, both runs of ``wimnpath_rc`` their 40 minutes and ``blocker`` its 45 minutes,
+so those rows gave no figure and the run failed. Each configuration therefore sets ``patience = 2``,
+which doubles every time-out. On such a host the CI is far over its budget of 160 CPU-minutes and 30
+minutes, and a two-core machine of that speed would need about 3.7 hours.
+
 The first cut's CI took 281 CPU-minutes and 45 minutes on a busy eight-core machine (178 CPU-minutes on
 a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mode) and a 6.8 us
 ``blocker`` run. The shorter wake-up lets the first segment end at 1.2 us (1 MHz mode) or 1.3 us
