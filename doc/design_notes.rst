@@ -1004,8 +1004,13 @@ record for the same commit 459.6 CPU-minutes and 72.3 minutes). The ``rx`` runs 
 and the ``core`` runs 432 to 445 s. Three ``rx`` runs in the 250 kHz mode (tt, ss_cold, ff_hot) reached
 their 30-minute time-out, both runs of ``wimnpath_rc`` their 40 minutes and ``blocker`` its 45 minutes,
 so those rows gave no figure and the run failed. Each configuration therefore sets ``patience = 2``,
-which doubles every time-out. On such a host the CI is far over its budget of 160 CPU-minutes and 30
-minutes, and a two-core machine of that speed would need about 3.7 hours.
+which doubles every time-out. The clean-clone CI of commit e14a1c6, which sets it, passed on the same
+host with the same verdicts and the same capacitance-only figures as the tables, in 472.1 CPU-minutes
+and 74.5 minutes. Its runs took, each against its doubled time-out: ``blocker`` 2962 s (90 minutes),
+``rx`` in the 250 kHz mode 1602 to 2396 s (60 minutes, the longest at ff_hot), ``rx`` in the 1 MHz mode
+1131 to 1625 s and the five mismatch samples 1147 to 1227 s, and the two runs of ``wimnpath_rc`` 2331 and
+2677 s (80 minutes). The tests took 326 s. On such a host the CI is far over its budget of 160
+CPU-minutes and 30 minutes, and a two-core machine of that speed would need about four hours.
 
 The first cut's CI took 281 CPU-minutes and 45 minutes on a busy eight-core machine (178 CPU-minutes on
 a quieter one), with ``rx`` runs of 3.95 us (1 MHz mode) and 5.0 us (250 kHz mode) and a 6.8 us
