@@ -106,12 +106,11 @@ That run took 119.8 CPU-minutes (user plus system, from the `times` line) and 18
 cores, against a budget of 160 CPU-minutes and 30 minutes. The same CI on commit f1d2bf0, which
 changes only documents and the open list, took 128.5 CPU-minutes and 20.0 minutes with the same
 verdicts, and on commit 2438a38, which moves the command benches' shared code into `wimnpath/bench.py`, 122.8
-CPU-minutes and 19.6 minutes with the same verdicts and the same model figures. On commit dd8908e,
-which changes only documents, the clean-clone CI ran on a host about 3.5 times slower per ngspice run,
-took 439.6 CPU-minutes and 72.7 minutes, over the budget, and failed on six runs that reached their
-time-outs. Each configuration now sets `patience = 2`, which doubles every time-out, and the
-clean-clone CI of commit e14a1c6 passed on that host with the same verdicts and capacitance-only figures, in 472.1
-CPU-minutes and 74.5 minutes (design notes, "Simulation and run time"). Each of the four planted faults was caught:
+CPU-minutes and 19.6 minutes with the same verdicts and the same model figures. On a host about 3.5 times
+slower per ngspice run, where the CI of commit dd8908e (documents only) failed on time-outs, each
+configuration sets `patience = 2`, which doubles every time-out; the clean-clone CI of commit e14a1c6
+then passed with the same verdicts and capacitance-only figures, in 472.1 CPU-minutes and 74.5 minutes,
+far over the budget (design notes, "Simulation and run time"). Each of the four planted faults was caught:
 `miller_cap_unit` (TIA Miller capacitors with the wrong unit) by the differential phase margin,
 `lodiv_weak_complement` (the divider's complement output pull-down at half width) by the gate crossing,
 `lo_label_order` (LO labels of the drawn core in the wrong order) by LVS, and `seq_gate_without_sync`
